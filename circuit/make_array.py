@@ -12,10 +12,6 @@ SOURCE = {"w": 3.0, "l": 2.6}
 CASCODE = {"w": 4.0, "l": 0.25}
 DIFFUSION = 0.29
 
-# segment wiring: a fixed run to the switch plus a share that grows with the spread of the units
-WIRE_FIXED_FF = 5.0
-WIRE_PER_UNIT_FF = 20.0 / 16
-
 
 def device(name, drain, gate, source, size):
     width, length = size["w"], size["l"]
@@ -50,10 +46,6 @@ def netlist():
             lines.append(device(f"xsource_{segment}_{unit}", middle, "vbp", "vdd", SOURCE))
             lines.append(device(f"xcascode_{segment}_{unit}", segment, "vbc", middle, CASCODE))
 
-    lines += ["", "* est. wire load of each segment drain net, lumped to the nwell at vdd"]
-    for segment, units in SEGMENTS:
-        capacitance = WIRE_FIXED_FF + WIRE_PER_UNIT_FF * units
-        lines.append(f"cwire_{segment} {segment} vdd {capacitance:g}f")
     lines += ["", ".ends pemwake_array", ""]
     return "\n".join(lines)
 
