@@ -28,9 +28,10 @@ itest 0 out dc 0 ac 1
 .control
 op
 let vseg = v(seg)
+print vseg
 ac lin 1 10meg 10meg
 let admittance = i(vsense) / v(seg)
-let cap_ff = 1e15 * imag(admittance[0]) / (2 * pi * 10e6)
-print vseg cap_ff
+let cap_ff = 1e15 * imag(admittance) / (2 * pi * 10e6)
+print cap_ff
 .endc
 .end
