@@ -36,16 +36,35 @@ xreference iref vss vdrv bench_iref
 xcore vdd vss iref pd tm dclk q0 q1 q2 q3 q4 q5 q6 q7 out pad pemwake_core
 xload out pad vss bench_load
 
+* V_DSAT of three array cells, from schematic units held at the cells' own terminal voltages,
+* because the extracted array renumbers its devices; the array labels the probed middle nets
+eprobe_vbp probe_vbp 0 xcore.vbp 0 1
+eprobe_vbc probe_vbc 0 xcore.vbc 0 1
+eprobe_t0_middle probe_t0_middle 0 xcore.xarray.m_t0_0 0 1
+eprobe_t0_drain probe_t0_drain 0 xcore.s_t0 0 1
+eprobe_t14_middle probe_t14_middle 0 xcore.xarray.m_t14_15 0 1
+eprobe_t14_drain probe_t14_drain 0 xcore.s_t14 0 1
+eprobe_b0_middle probe_b0_middle 0 xcore.xarray.m_b0_0 0 1
+eprobe_b0_drain probe_b0_drain 0 xcore.s_b0 0 1
+xprobe_source_t0 probe_t0_middle probe_vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xprobe_cascode_t0 probe_t0_drain probe_vbc probe_t0_middle vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprobe_source_t14 probe_t14_middle probe_vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xprobe_cascode_t14 probe_t14_drain probe_vbc probe_t14_middle vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprobe_source_b0 probe_b0_middle probe_vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xprobe_cascode_b0 probe_b0_drain probe_vbc probe_b0_middle vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 .dc vindex 0 1 1
 .control
-save v(vdd) @m.xcore.xarray.xsource_t0_0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xarray.xcascode_t0_0.msky130_fd_pr__pfet_01v8[vdsat] v(xcore.xarray.m_t0_0) v(xcore.s_t0) @m.xcore.xarray.xsource_t14_15.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xarray.xcascode_t14_15.msky130_fd_pr__pfet_01v8[vdsat] v(xcore.xarray.m_t14_15) v(xcore.s_t14) @m.xcore.xarray.xsource_b0_0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xarray.xcascode_b0_0.msky130_fd_pr__pfet_01v8[vdsat] v(xcore.xarray.m_b0_0) v(xcore.s_b0) @m.xcore.xbias.xmcsink.msky130_fd_pr__nfet_01v8[vdsat] v(xcore.vbc) @m.xcore.xbias.xmdsink.msky130_fd_pr__nfet_01v8[vdsat] v(xcore.xbias.vbpd)
+save v(vdd) v(xcore.xarray.m_t0_0) v(xcore.s_t0) v(xcore.xarray.m_t14_15) v(xcore.s_t14) v(xcore.xarray.m_b0_0) v(xcore.s_b0)
+save @m.xprobe_source_t0.msky130_fd_pr__pfet_01v8[vdsat] @m.xprobe_cascode_t0.msky130_fd_pr__pfet_01v8[vdsat] @m.xprobe_source_t14.msky130_fd_pr__pfet_01v8[vdsat] @m.xprobe_cascode_t14.msky130_fd_pr__pfet_01v8[vdsat] @m.xprobe_source_b0.msky130_fd_pr__pfet_01v8[vdsat] @m.xprobe_cascode_b0.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xcore.xbias.xmcsink.msky130_fd_pr__nfet_01v8[vdsat] v(xcore.vbc) @m.xcore.xbias.xmdsink.msky130_fd_pr__nfet_01v8[vdsat] v(xcore.xbias.vbpd)
 run
-let source_t0 = v(vdd) - v(xcore.xarray.m_t0_0) - @m.xcore.xarray.xsource_t0_0.msky130_fd_pr__pfet_01v8[vdsat]
-let cascode_t0 = v(xcore.xarray.m_t0_0) - v(xcore.s_t0) - @m.xcore.xarray.xcascode_t0_0.msky130_fd_pr__pfet_01v8[vdsat]
-let source_t14 = v(vdd) - v(xcore.xarray.m_t14_15) - @m.xcore.xarray.xsource_t14_15.msky130_fd_pr__pfet_01v8[vdsat]
-let cascode_t14 = v(xcore.xarray.m_t14_15) - v(xcore.s_t14) - @m.xcore.xarray.xcascode_t14_15.msky130_fd_pr__pfet_01v8[vdsat]
-let source_b0 = v(vdd) - v(xcore.xarray.m_b0_0) - @m.xcore.xarray.xsource_b0_0.msky130_fd_pr__pfet_01v8[vdsat]
-let cascode_b0 = v(xcore.xarray.m_b0_0) - v(xcore.s_b0) - @m.xcore.xarray.xcascode_b0_0.msky130_fd_pr__pfet_01v8[vdsat]
+let source_t0 = v(vdd) - v(xcore.xarray.m_t0_0) - @m.xprobe_source_t0.msky130_fd_pr__pfet_01v8[vdsat]
+let cascode_t0 = v(xcore.xarray.m_t0_0) - v(xcore.s_t0) - @m.xprobe_cascode_t0.msky130_fd_pr__pfet_01v8[vdsat]
+let source_t14 = v(vdd) - v(xcore.xarray.m_t14_15) - @m.xprobe_source_t14.msky130_fd_pr__pfet_01v8[vdsat]
+let cascode_t14 = v(xcore.xarray.m_t14_15) - v(xcore.s_t14) - @m.xprobe_cascode_t14.msky130_fd_pr__pfet_01v8[vdsat]
+let source_b0 = v(vdd) - v(xcore.xarray.m_b0_0) - @m.xprobe_source_b0.msky130_fd_pr__pfet_01v8[vdsat]
+let cascode_b0 = v(xcore.xarray.m_b0_0) - v(xcore.s_b0) - @m.xprobe_cascode_b0.msky130_fd_pr__pfet_01v8[vdsat]
 let sink_csink = v(xcore.vbc) - @m.xcore.xbias.xmcsink.msky130_fd_pr__nfet_01v8[vdsat]
 let sink_dsink = v(xcore.xbias.vbpd) - @m.xcore.xbias.xmdsink.msky130_fd_pr__nfet_01v8[vdsat]
 let source_mv = 1000 * vecmin(source_t0)
