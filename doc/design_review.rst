@@ -147,46 +147,48 @@ runs and R3.4 to R3.8 from the reading.
      - Wake-up under mismatch: the boost landed vbp 10 to 20% of full scale away from the
        normal branch's target, and 4 of 6 samples at tt woke in more than 200 ns. Every
        m = N copy in the bias was simulated with one finger's mismatch.
-     - Every m = N copy carries mult = N. The boost landing is matched to the normal branch
-       (see the bias notes in ``design_notes.rst``).
+     - Every m = N copy carries mult = N (done). Matching the boost landing to the normal
+       branch is *not built yet*.
      - ``wakeup_mismatch`` rows, 20 samples at tt and 20 at ss_hot.
    * - R3.2
      - high
      - Full scale spread from 0.58 to 1.04 V over the 20 linearity samples, from the small
        reference mirrors.
-     - Reference chain matched in strong inversion with real gate area.
+     - Reference chain matched in strong inversion with real gate area (*not built yet*).
      - ``full_scale_spread`` row (linearity, 20 samples at tt, sigma/mean at most 1%).
    * - R3.3
      - medium
      - Opening the vbp filter bypass moved out by +0.3 to +0.4 LSB after it had settled.
-     - The bypass is released in two steps, a narrow switch holding vbp to vbpd after the wide
-       one has opened.
+     - The bypass is to be released in two steps, a narrow switch holding vbp to vbpd after
+       the wide one has opened (*not built yet*).
      - ``bypass_step`` row at every corner, read from the wakeup bench.
    * - R3.4
      - high
      - A matched reference chain restarted from the rails cannot settle inside the boost
        window.
-     - The reference nodes are held near their operating voltage through sleep.
+     - The reference nodes are to be held near their operating voltage through sleep (*not
+       built yet*).
      - ``bias_hold`` bench at tt and ff_hot after a 1 ms sleep.
    * - R3.5
      - high
      - Sinks at gm/ID 5 fall out of saturation at vbpd and vbc at ss_cold.
-     - Every sink at vbpd, vbc or the iref pin keeps V_DSAT at most 0.15 V.
+     - Every sink at vbpd, vbc or the iref pin is to keep V_DSAT at most 0.15 V (*not built
+       yet*).
      - ``headroom`` row at every corner.
    * - R3.6
      - high
      - The landing-error budget did not close at ss_hot: 66 ns after a 134 ns window leave
        room for 2.2 LSB.
-     - See R3.1. The budget and the choice made are in ``design_notes.rst``.
+     - See R3.1 (*not built yet*).
      - ``wakeup_mismatch`` at ss_hot, with the landing error at the window's end printed.
    * - R3.7
      - medium
      - The pass switch's gate lags a 0.72 V fall of out, so a mux device sees about 2.2 V. The
        mux was an nfet switch where a transmission gate is specified.
-     - A pfet half in parallel, and the pump's lift limited.
+     - A pfet half in parallel, and the pump's lift limited (*not built yet*).
      - ``mux_stress`` and ``mux_ron`` rows at every corner.
    * - R3.8
      - medium
      - A 100 µs dwell in the macro's testmode deck runs past the 10 minute cap.
-     - The dwell runs on pemwake_mux alone.
+     - The dwell runs on pemwake_mux alone (*not built yet*).
      - ``mux_dwell`` row at every corner.
