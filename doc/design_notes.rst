@@ -101,6 +101,135 @@ Leakage offset across the filter (attempt 2)
    two fingers with vbp on the shared middle diffusion. The offset fell to 4.3 µV, and wake-up
    is 170 ns at ss_hot and 127 ns at ff_hot with a drift below 1e-5 LSB.
 
+Array layout
+------------
+
+The array is drawn by ``layout/pemwake_array.py`` (gdstk), which writes
+``build/pemwake_array.gds`` (``make layout``), and ``layout/render_png.py`` renders
+``doc/pemwake_array.png`` from it under KLayout's Python. The unit cell holds the source
+(W 3 µm, L 2.6 µm) above the cascode (W 4 µm, L 0.25 µm) on one stepped diffusion, with both gate
+contacts on the left, a contact on the middle node, the source contacts and an n-well tap at the
+top. It is 5.2 µm by 4.4 µm, drawn once and placed 324 times by reference in an 18 × 18 grid.
+Small tie cells, also placed by reference, personalise it: active cells get the gate contacts
+to the row lines and a via stack from the drain to their segment line, and dummies get li
+straps that tie gates, middle node and drain to the source. The macro is 99.1 µm by 93.1 µm
+(9,226 µm²).
+
+The inner 16 × 16 cells hold the 255 active cells and one dummy, inside a ring of 68 dummies.
+Each quadrant holds four cells of every thermometer segment, two of b3 and one of b2, mirrored
+about both axes, so every segment but b0 has its centroid at the centre. The four centre cells
+are b1 on one diagonal, b0 and the inner dummy on the other. Inside a quadrant each thermometer
+segment takes a column of four cells, so each segment line runs down two mirrored columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Use
+   * - li
+     - contacts, dummy ties, labels of the probed middle nodes
+   * - met1
+     - vbc, vbp and vdd lines along each row
+   * - met2
+     - vdd plate over each row's gate lines and source gates, vbp, vbc and vdd spines on the left,
+       vdd strap on the right
+   * - met3
+     - drain landing pads, and the channel below the array that joins each segment's two columns
+   * - met4
+     - the 37 vertical segment lines and the 19 segment ports at the bottom edge
+
+Results of ``signoff run signoff/pemwake_array.toml`` (16.5 s), extracted layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - Magic full DRC and the kit's KLayout deck
+     - no violation
+   * - netgen LVS
+     - 510 devices and 22 ports match (the 138 dummy devices are dropped as shorted)
+   * - segment capacitance at code 255, tt
+     - 928.2 fF, limit 1061.0 fF
+   * - same, ss_hot
+     - 983.2 fF, limit 1133.7 fF
+   * - same, ff_hot
+     - 946.4 fF, limit 1115.7 fF
+   * - layout fault (met5 vdd plate over the array)
+     - caught, 1145.8 fF at tt
+
+The limits are the schematic's device capacitance plus the 300 fF wiring budget. The schematic
+figures are 761.05 fF at tt, 833.74 fF at ss_hot and 815.79 fF at ff_hot, from
+``signoff sim signoff/pemwake_array.toml array_cap --corner CORNER --schematic``, the bench
+with bench-fed replicas of the bias branches in place of pemwake_bias and the tied segment nodes
+held at full scale by a res_high_po equal to RL. The layout adds 167 fF at tt, 149 fF at ss_hot
+and 131 fF at ff_hot. Summed from the coupling capacitors of the extracted netlist, the segment
+lines carry 201 fF to static nets in all (vdd, vbp, vbc, substrate and middle nodes), 10.6 to
+16.8 fF a thermometer segment and 1.6 to 4.5 fF a binary one. Of this, vbp takes 3.8 fF and vbc
+20 fF. The bench reads less than this sum. The middle nodes (19 fF of it) are not held at a
+fixed voltage, and the extracted drain junctions are about 2% smaller than the schematic's (ad
+1.14 µm² against 1.16 µm²).
+
+With the extracted array in place of the schematic, rows 1 and 2 of the specification are met at
+every corner (``signoff sim signoff/pemwake.toml step --corner CORNER -j 2`` and the same for
+wakeup, one run each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling
+     - Wake-up
+   * - tt
+     - 11.16 ns
+     - 148.8 ns
+   * - ss_cold
+     - 13.58 ns
+     - 133.5 ns
+   * - ss_hot
+     - 20.03 ns
+     - 179.4 ns
+   * - ff_hot
+     - 11.62 ns
+     - 148.5 ns
+
+Wake-up at ss_hot is 3 ns slower than on the schematic (176.3 ns) because the extraction adds
+about 0.6 pF of shield and line capacitance to vbp. The headroom bench reads the middle nodes
+of cells t0_0, t14_15 and b0_0, which carry labels in the layout, and takes V_DSAT from
+schematic units in the bench held at those cells' own terminal voltages, because the extraction
+renumbers the devices. It gives the same margins as the schematic probes (131.9 mV at tt, 70.9
+mV at ss_cold).
+
+Well drawn only in the top cell
+   Magic reads each GDS cell on its own, so the unit cell's diffusion and tap were read outside
+   the n-well and became p-taps, which gave 24,661 DRC errors. The n-well is now drawn in the
+   unit cell as well as over the whole macro.
+
+Middle diffusion too short for both rules
+   With 0.28 µm between the gates, the cascode's 4 µm diffusion could not reach 0.25 µm past its
+   gate (poly.7) and still stop 0.075 µm short of the 3 µm source gate. The gap is 0.33 µm. The
+   gate contacts also had to move to 0.235 µm from the diffusion (licon.9 with psdm.5a).
+
+Full-width drain contacts
+   The first cell contacted the whole 4 µm drain with an li strip, which coupled to the middle
+   node's strip and to the row's vbc line. The segment lines carried 259 fF to static nets in
+   all, up to 23 fF a thermometer segment (``signoff run signoff/pemwake_array.toml --only
+   drc,lvs,pex``, capacitors summed from the extracted netlist). The drain is now contacted only
+   under its own segment line, which gave 180 fF.
+
+Segment lines over the source gates
+   With the met2 shield covering only the gate lines, the segment lines crossed the unshielded
+   part of every source gate and carried 19 fF to vbp in all. By hand, with about 35 pF on vbp,
+   a step of every segment node by 0.4 V (code 0 to 128) would move vbp by about 0.2 mV, which
+   decays only with the vbp filter.
+   The met2 plate now covers the whole source gate up to the vdd line, which lowered the
+   coupling to vbp to 3.8 fF and raised the total to static nets to 201 fF.
+
+Choice of the layout fault
+   One segment line drawn four times wider, or run over a vbp line, adds a few femtofarads,
+   far inside the 131 to 169 fF margin of the capacitance row, so neither can be caught. The
+   planted fault instead draws a met5 vdd plate over the whole array, which adds 218 fF at tt.
+
 Simulation time
 ---------------
 

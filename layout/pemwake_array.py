@@ -280,22 +280,21 @@ def draw(library):
             middle = (spine[0] + spine[1]) / 2
             box(top, VIA1, middle - 0.075, y + line[0] + 0.075, middle + 0.075, y + line[0] + 0.225)
 
-    # segment lines down to the channel below the array
-    # the widest joins sit in the middle of the channel, where the narrower ones above and below
-    # shield them
+    # segment lines, joined in the channel below the array; the widest joins sit in the middle
+    # of the channel, where the narrower ones above and below shield them from the well
     order = ["b1", "b3"] + THERMOMETER[1::2] + THERMOMETER[::-2] + ["b2"]
     bottom = CHANNEL_TOP - (len(order) - 1) * CHANNEL_PITCH - 0.9
     for segment in SEGMENTS:
         columns = sorted(lines[segment])
-        if segment in order:
+        x = columns[0]
+        box(top, MET4, x - LINE_WIDTH / 2, bottom, x + LINE_WIDTH / 2, lines[segment][x])
+        if len(columns) > 1:
             centre = CHANNEL_TOP - order.index(segment) * CHANNEL_PITCH
             box(top, MET3, columns[0] - 0.19, centre - 0.17, columns[-1] + 0.19, centre + 0.17)
-        for index, x in enumerate(columns):
-            y_top = lines[segment][x]
-            y_end = bottom if index == 0 else centre - 0.17
-            box(top, MET4, x - LINE_WIDTH / 2, y_end, x + LINE_WIDTH / 2, y_top)
-            if segment in order:
+            for x in columns:
                 box(top, VIA3, x - 0.1, centre - 0.1, x + 0.1, centre + 0.1)
+            for x in columns[1:]:
+                box(top, MET4, x - LINE_WIDTH / 2, centre - 0.17, x + LINE_WIDTH / 2, lines[segment][x])
         x = columns[0]
         label(top, MET4, segment, x, bottom + 0.2,
               (x - LINE_WIDTH / 2, bottom, x + LINE_WIDTH / 2, bottom + 0.4))

@@ -15,7 +15,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", default=os.path.join(ROOT, "build", "pemwake_array.gds"))
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "pemwake_array.png"))
-    parser.add_argument("--size", type=int, default=900)
+    parser.add_argument("--size", type=int, default=800)
     arguments = parser.parse_args()
     if not os.path.isfile(arguments.gds):
         raise SystemExit(f"no layout {arguments.gds}: run make layout first")
