@@ -282,5 +282,97 @@ def main(argv):
     return 0
 
 
+# test mux
+
+MUX_NETLIST = Path(__file__).resolve().parents[1] / "circuit" / "pemwake_mux.spice"
+MUX_PORTS = ["out", "pad", "tm", "vdd", "vss"]
+MUX_PATH = "xdut.xcore.xmux"
+# nets that leave the supply range by design; the rest switch between vss and vdd
+MUX_BOOSTED = {"gate", "boosta", "boostb", "tub"}
+
+
+def subckt_devices(path, name):
+    """Instance name and terminal nets of every device in one subcircuit.
+    Kit devices are x lines whose model name starts with sky130_fd_pr__, and
+    capacitors are c lines; any other element stops with an error, so that no
+    device is left out of a figure."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no netlist {path}")
+    lines, inside = [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside, ports = True, words[2:]
+            continue
+        if inside and words[0].lower() == ".ends":
+            break
+        if inside:
+            if words[0] == "+":
+                raise MeasureError(f"{path}: continuation lines are not read")
+            lines.append(words)
+    if not inside:
+        raise MeasureError(f"{path}: no subcircuit {name}")
+    devices = []
+    for words in lines:
+        kind = words[0][0].lower()
+        if kind == "x":
+            models = [index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")]
+            if not models or models[0] < 3:
+                raise MeasureError(f"{path}: cannot read the terminals of {words[0]}")
+            devices.append((words[0], words[1:models[0]]))
+        elif kind == "c":
+            devices.append((words[0], words[1:3]))
+        else:
+            raise MeasureError(f"{path}: element {words[0]} is of a kind the stress figure does not read")
+    if not devices:
+        raise MeasureError(f"{path}: subcircuit {name} holds no device")
+    return ports, devices
+
+
+def device_stress(data, devices, column_of):
+    """Largest |V| between any two terminals of any device over the record,
+    with the device and the terminal pair that set it."""
+    worst = (-1.0, None, None)
+    for device, nets in devices:
+        for first in range(len(nets)):
+            for second in range(first + 1, len(nets)):
+                if nets[first] == nets[second]:
+                    continue
+                volts = np.max(np.abs(column(data, column_of(nets[first])) - column(data, column_of(nets[second]))))
+                if volts > worst[0]:
+                    worst = (float(volts), device, (nets[first], nets[second]))
+    if worst[1] is None:
+        raise MeasureError("no device has two distinct terminals")
+    return worst
+
+
+def bench_mux_stress(directory):
+    data = load(directory / "mux_stress.dat")
+    ports, devices = subckt_devices(MUX_NETLIST, "pemwake_mux")
+    if ports != MUX_PORTS:
+        raise MeasureError(f"pemwake_mux ports are {' '.join(ports)}, the bench wires {' '.join(MUX_PORTS)}")
+
+    def column_of(net):
+        return f"v({net})" if net in MUX_PORTS else f"v({MUX_PATH}.{net})"
+
+    boosted = [(name, nets) for name, nets in devices if set(nets) & MUX_BOOSTED]
+    clocked = [(name, nets) for name, nets in devices if not set(nets) & MUX_BOOSTED]
+    if not boosted or not clocked:
+        raise MeasureError(f"expected devices both on and off the boosted nets {', '.join(sorted(MUX_BOOSTED))}")
+    figures = {}
+    for key, group in (("stress_v", boosted), ("clock_stress_v", clocked)):
+        volts, device, pair = device_stress(data, group, column_of)
+        print(f"measure mux_stress: {key} {volts:.4f} V across {pair[0]} and {pair[1]} of {device}", file=sys.stderr)
+        figures[key] = volts
+    figures["out_max_v"] = float(np.max(column(data, "v(out)")))
+    return figures
+
+
+BENCHES["mux_stress"] = bench_mux_stress
+
+
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

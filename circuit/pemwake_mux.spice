@@ -1,9 +1,10 @@
 .subckt pemwake_mux out pad tm vdd vss
 
-* pass switch
-* the gate sits at about out + vdd in test mode, so V_GS stays near vdd over the
-* whole 0 to 1 V range, where a plain transmission gate turns off at ss_cold
-xpass out gate pad vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* transmission gate
+* the nfet sits in its own p-well, which follows out in test mode, so its gate
+* needs no more lift than V_T and never sees out + lift against the substrate
+xpass out gate pad tub sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpassp out tmb pad vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * mode inverter
 xtmb_n tmb tm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -56,37 +57,67 @@ xphbd_n phbd phbd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.121
 xphbd_p phbd phbd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * plate drivers
-xplatea1_n platea1 pha vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xplatea1_p platea1 pha vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* gated with tm so both plates rest low while tm is low. a plate left high
+* would fall on the first edge after tm rises and drive its released boost
+* node about 0.9 V below vss.
+xplatea1_na platea1 pha platea1_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xplatea1_nb platea1_m tm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xplatea1_pa platea1 pha vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xplatea1_pb platea1 tm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xplatea_n platea platea1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xplatea_p platea platea1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xplateb1_n plateb1 phb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xplateb1_p plateb1 phb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xplateb1_na plateb1 phb plateb1_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xplateb1_nb plateb1_m tm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xplateb1_pa plateb1 phb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xplateb1_pb plateb1 tm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xplateb_n plateb plateb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xplateb_p plateb plateb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled pump referenced to out
-* boosta and boostb swing between out and out + vdd, and the pmos pair passes the
-* higher one to the gate, so no device sees more than vdd between gate and
-* channel while out is steady. the pmos well is the gate node, the highest node
+* boosta and boostb swing between out and out + lift, and the pfet pair passes
+* the higher one to the gate. the pfet well is the gate node, the highest node
 * in test mode.
-* pump capacitors about 100 fF each, five times the gate node load
+* the divider caps to out set the lift near 0.6 vdd and make the gate follow a
+* fall of out, so gate to out stays under 1.98 V after the 255 to 0 wrap
 xpumpa boosta platea sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xpumpb boostb plateb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xchargea out boostb boosta vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xchargeb out boosta boostb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xselecta gate boostb boosta gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xselectb gate boosta boostb gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdividea boosta out sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xdivideb boostb out sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xchargea out boostb boosta tub sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchargeb out boosta boostb tub sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* gate hold
+* both boost nodes sit at out during the non-overlap gap, when the select pair
+* conducts backwards. long select channels and a hold cap to out keep the gate
+* droop to a few hundred mV, so the p-well stays tied to out.
+xselecta gate boostb boosta gate sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xselectb gate boosta boostb gate sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold gate out sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+
+* gate floor
+* holds the gate near vdd - V_T in test mode, so the first pump cycle after tm
+* rises does not have to charge it from vss. without it that boost node fell
+* 0.28 V below vss at ff_hot when its plate first fell.
+xprime vdd tm gate tub sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* p-well in deep n-well
+* tied to out through the boosted gate in test mode, to vss otherwise
+xtub out gate tub tub sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtuboff tub tmb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* est. well junction, 80 um2 and 36 um of edge near 1 V reverse bias
+* a capacitor, because the kit's pw2dn diode stops ngspice with a time step too
+* small at ff_hot and ss_hot; its reverse leakage is negligible
+cwell tub vdd 35f
 
 * off state: gate and both pump nodes to vss while tm is low
-* each pulldown has a cascode with its gate at vdd, so V_GD stays within out,
-* and a long lower device for low leakage at 125 C
-xoffg_c gate vdd offg_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the cascodes sit in the p-well with their gates at vdd, so no pulldown sees
+* out + lift across a junction, and the long lower devices keep the leakage
+* low at 125 C
+xoffg_c gate vdd offg_m tub sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoffg_s offg_m tmb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoffa_c boosta vdd offa_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffa_c boosta vdd offa_m tub sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoffa_s offa_m tmb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoffb_c boostb vdd offb_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffb_c boostb vdd offb_m tub sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoffb_s offb_m tmb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * est. wire loads on the boosted nodes

@@ -264,3 +264,101 @@ def test_startup_late_known_answer_and_early_output(tmp_path):
 def test_a_later_event_at_the_same_time_replaces_the_first():
     pwl = stimuli.startup_late().pwl("pd")
     assert pwl.startswith("vpd_src pd_src 0 pwl(0.000n {vdd} 2000.000n {vdd} 2000.100n 0")
+
+
+# test mux stress
+
+STRESS_NETLIST = """.subckt pemwake_mux out pad tm vdd vss
+* comment
+xpass out gate pad vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpump gate tm sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+cwire gate vss 3f
+xinv tmb tm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends pemwake_mux
+"""
+
+
+def stress_record(path, gate, extra=None):
+    time = np.linspace(0, 1e-6, 11)
+    columns = {"time": time, "v(out)": np.full(11, 0.8), "v(pad)": np.full(11, 0.78),
+               "v(tm)": np.full(11, 1.8), "v(vdd)": np.full(11, 1.8), "v(vss)": np.zeros(11),
+               "v(xdut.xcore.xmux.gate)": gate, "v(xdut.xcore.xmux.tmb)": np.zeros(11)}
+    columns.update(extra or {})
+    write(path, list(columns), np.column_stack(list(columns.values())))
+
+
+def test_subckt_devices_reads_terminals(tmp_path):
+    netlist = tmp_path / "mux.spice"
+    netlist.write_text(STRESS_NETLIST)
+    ports, devices = measure.subckt_devices(netlist, "pemwake_mux")
+    assert ports == ["out", "pad", "tm", "vdd", "vss"]
+    assert devices == [("xpass", ["out", "gate", "pad", "vss"]), ("xpump", ["gate", "tm"]), ("cwire", ["gate", "vss"]),
+                       ("xinv", ["tmb", "tm", "vss", "vss"])]
+
+
+@pytest.mark.parametrize("element", ["rbad gate vss 1k", "xsub gate vss some_cell", "+ w=1"])
+def test_subckt_devices_rejects_what_it_cannot_read(tmp_path, element):
+    netlist = tmp_path / "mux.spice"
+    netlist.write_text(STRESS_NETLIST.replace("* comment", element))
+    with pytest.raises(measure.MeasureError):
+        measure.subckt_devices(netlist, "pemwake_mux")
+
+
+def test_subckt_devices_needs_the_subckt(tmp_path):
+    netlist = tmp_path / "mux.spice"
+    netlist.write_text(STRESS_NETLIST)
+    with pytest.raises(measure.MeasureError):
+        measure.subckt_devices(netlist, "pemwake_other")
+    with pytest.raises(measure.MeasureError):
+        measure.subckt_devices(tmp_path / "missing.spice", "pemwake_mux")
+
+
+def test_mux_stress_known_answer(tmp_path, monkeypatch):
+    netlist = tmp_path / "mux.spice"
+    netlist.write_text(STRESS_NETLIST)
+    monkeypatch.setattr(measure, "MUX_NETLIST", netlist)
+    gate = np.full(11, 1.9)
+    gate[4] = 2.1
+    stress_record(tmp_path / "mux_stress.dat", gate)
+    figures = measure.bench_mux_stress(tmp_path)
+    # gate to vss of xpass and cwire, 2.1 V, beats gate to tm (0.3 V) and out to vss
+    assert figures["stress_v"] == pytest.approx(2.1, abs=1e-9)
+    # the inverter sees tm against tmb and vss, and touches no boosted net
+    assert figures["clock_stress_v"] == pytest.approx(1.8, abs=1e-9)
+    assert figures["out_max_v"] == pytest.approx(0.8, abs=1e-9)
+
+
+def test_mux_stress_keeps_clock_overshoot_apart(tmp_path, monkeypatch):
+    netlist = tmp_path / "mux.spice"
+    netlist.write_text(STRESS_NETLIST)
+    monkeypatch.setattr(measure, "MUX_NETLIST", netlist)
+    tmb = np.zeros(11)
+    tmb[5] = -0.4
+    stress_record(tmp_path / "mux_stress.dat", np.full(11, 1.9), {"v(xdut.xcore.xmux.tmb)": tmb})
+    figures = measure.bench_mux_stress(tmp_path)
+    assert figures["clock_stress_v"] == pytest.approx(2.2, abs=1e-9)
+    assert figures["stress_v"] == pytest.approx(1.9, abs=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(-1.3, 2.0), (-2.5, 1.2)])
+def test_mux_stress_takes_the_worst_sign_in_either_order(tmp_path, monkeypatch, low, high):
+    netlist = tmp_path / "mux.spice"
+    netlist.write_text(STRESS_NETLIST)
+    monkeypatch.setattr(measure, "MUX_NETLIST", netlist)
+    gate = np.full(11, 1.0)
+    gate[2], gate[7] = low, high
+    stress_record(tmp_path / "mux_stress.dat", gate)
+    # gate below tm (1.8 V) by 1.8 - low, or above vss by high
+    expected = max(1.8 - low, high, abs(low))
+    assert measure.bench_mux_stress(tmp_path)["stress_v"] == pytest.approx(expected, abs=1e-9)
+
+
+def test_mux_stress_fails_on_a_missing_node(tmp_path, monkeypatch):
+    netlist = tmp_path / "mux.spice"
+    netlist.write_text(STRESS_NETLIST.replace("xpump gate tm", "xpump boost tm"))
+    monkeypatch.setattr(measure, "MUX_NETLIST", netlist)
+    stress_record(tmp_path / "mux_stress.dat", np.full(11, 1.9))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_mux_stress(tmp_path)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_mux_stress(tmp_path / "empty")
