@@ -293,9 +293,9 @@ MUX_BOOSTED = {"gate", "boosta", "boostb", "tub"}
 
 def subckt_devices(path, name):
     """Instance name and terminal nets of every device in one subcircuit.
-    Kit devices are x lines whose model name starts with sky130_fd_pr__, and
-    capacitors are c lines; any other element stops with an error, so that no
-    device is left out of a figure."""
+    Kit devices are x lines whose model name starts with sky130_fd_pr__. c lines
+    are estimated wire and junction loads, not devices, and are passed over; any
+    other element stops with an error, so that no device is left out of a figure."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no netlist {path}")
@@ -324,7 +324,7 @@ def subckt_devices(path, name):
                 raise MeasureError(f"{path}: cannot read the terminals of {words[0]}")
             devices.append((words[0], words[1:models[0]]))
         elif kind == "c":
-            devices.append((words[0], words[1:3]))
+            continue
         else:
             raise MeasureError(f"{path}: element {words[0]} is of a kind the stress figure does not read")
     if not devices:

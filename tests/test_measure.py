@@ -292,7 +292,7 @@ def test_subckt_devices_reads_terminals(tmp_path):
     netlist.write_text(STRESS_NETLIST)
     ports, devices = measure.subckt_devices(netlist, "pemwake_mux")
     assert ports == ["out", "pad", "tm", "vdd", "vss"]
-    assert devices == [("xpass", ["out", "gate", "pad", "vss"]), ("xpump", ["gate", "tm"]), ("cwire", ["gate", "vss"]),
+    assert devices == [("xpass", ["out", "gate", "pad", "vss"]), ("xpump", ["gate", "tm"]),
                        ("xinv", ["tmb", "tm", "vss", "vss"])]
 
 
@@ -321,7 +321,7 @@ def test_mux_stress_known_answer(tmp_path, monkeypatch):
     gate[4] = 2.1
     stress_record(tmp_path / "mux_stress.dat", gate)
     figures = measure.bench_mux_stress(tmp_path)
-    # gate to vss of xpass and cwire, 2.1 V, beats gate to tm (0.3 V) and out to vss
+    # gate to vss of xpass, 2.1 V, beats gate to tm (0.3 V) and out to vss
     assert figures["stress_v"] == pytest.approx(2.1, abs=1e-9)
     # the inverter sees tm against tmb and vss, and touches no boosted net
     assert figures["clock_stress_v"] == pytest.approx(1.8, abs=1e-9)
