@@ -363,7 +363,7 @@ def bench_mux_stress(directory):
     if not boosted or not clocked:
         raise MeasureError(f"expected devices both on and off the boosted nets {', '.join(sorted(MUX_BOOSTED))}")
     figures = {}
-    for key, group in (("stress_v", boosted), ("clock_stress_v", clocked)):
+    for key, group in (("stress_v", devices), ("boosted_stress_v", boosted), ("clock_stress_v", clocked)):
         volts, device, pair = device_stress(data, group, column_of)
         print(f"measure mux_stress: {key} {volts:.4f} V across {pair[0]} and {pair[1]} of {device}", file=sys.stderr)
         figures[key] = volts

@@ -31,25 +31,25 @@ xload out pad vss bench_load
 .tran 0.1n 4.5u 0 1n
 .control
 save v(out) v(pad) v(tm) v(vdd) v(vss)
-+ v(xdut.xcore.xmux.gate) v(xdut.xcore.xmux.tub) v(xdut.xcore.xmux.tmb)
-+ v(xdut.xcore.xmux.boosta) v(xdut.xcore.xmux.boostb) v(xdut.xcore.xmux.platea) v(xdut.xcore.xmux.plateb)
-+ v(xdut.xcore.xmux.platea1) v(xdut.xcore.xmux.plateb1) v(xdut.xcore.xmux.platea1_m) v(xdut.xcore.xmux.plateb1_m) v(xdut.xcore.xmux.offg_m) v(xdut.xcore.xmux.offa_m)
-+ v(xdut.xcore.xmux.offb_m) v(xdut.xcore.xmux.osc) v(xdut.xcore.xmux.oscb) v(xdut.xcore.xmux.pha)
-+ v(xdut.xcore.xmux.pha_m) v(xdut.xcore.xmux.phb) v(xdut.xcore.xmux.phb_m) v(xdut.xcore.xmux.phad)
-+ v(xdut.xcore.xmux.phad1) v(xdut.xcore.xmux.phbd) v(xdut.xcore.xmux.phbd1) v(xdut.xcore.xmux.ring0)
-+ v(xdut.xcore.xmux.ring0_m) v(xdut.xcore.xmux.ring1) v(xdut.xcore.xmux.ring2) v(xdut.xcore.xmux.ring3)
-+ v(xdut.xcore.xmux.ring4)
++ v(xdut.xcore.xmux.gate) v(xdut.xcore.xmux.tub) v(xdut.xcore.xmux.tmb) v(xdut.xcore.xmux.tmf)
++ v(xdut.xcore.xmux.ring0) v(xdut.xcore.xmux.ring2c) v(xdut.xcore.xmux.ring0_m) v(xdut.xcore.xmux.ring0c)
++ v(xdut.xcore.xmux.ring1) v(xdut.xcore.xmux.ring1c) v(xdut.xcore.xmux.ring2) v(xdut.xcore.xmux.oscb)
++ v(xdut.xcore.xmux.osc) v(xdut.xcore.xmux.pha_m) v(xdut.xcore.xmux.pha) v(xdut.xcore.xmux.phbd)
++ v(xdut.xcore.xmux.phb_m) v(xdut.xcore.xmux.phb) v(xdut.xcore.xmux.phad) v(xdut.xcore.xmux.platea1)
++ v(xdut.xcore.xmux.platea1_m) v(xdut.xcore.xmux.platea) v(xdut.xcore.xmux.plateb1)
++ v(xdut.xcore.xmux.plateb1_m) v(xdut.xcore.xmux.plateb) v(xdut.xcore.xmux.boosta) v(xdut.xcore.xmux.boostb)
++ v(xdut.xcore.xmux.offg_m) v(xdut.xcore.xmux.offa_m) v(xdut.xcore.xmux.offb_m)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata mux_stress.dat v(out) v(pad) v(tm) v(vdd) v(vss)
-+ v(xdut.xcore.xmux.gate) v(xdut.xcore.xmux.tub) v(xdut.xcore.xmux.tmb)
-+ v(xdut.xcore.xmux.boosta) v(xdut.xcore.xmux.boostb) v(xdut.xcore.xmux.platea) v(xdut.xcore.xmux.plateb)
-+ v(xdut.xcore.xmux.platea1) v(xdut.xcore.xmux.plateb1) v(xdut.xcore.xmux.platea1_m) v(xdut.xcore.xmux.plateb1_m) v(xdut.xcore.xmux.offg_m) v(xdut.xcore.xmux.offa_m)
-+ v(xdut.xcore.xmux.offb_m) v(xdut.xcore.xmux.osc) v(xdut.xcore.xmux.oscb) v(xdut.xcore.xmux.pha)
-+ v(xdut.xcore.xmux.pha_m) v(xdut.xcore.xmux.phb) v(xdut.xcore.xmux.phb_m) v(xdut.xcore.xmux.phad)
-+ v(xdut.xcore.xmux.phad1) v(xdut.xcore.xmux.phbd) v(xdut.xcore.xmux.phbd1) v(xdut.xcore.xmux.ring0)
-+ v(xdut.xcore.xmux.ring0_m) v(xdut.xcore.xmux.ring1) v(xdut.xcore.xmux.ring2) v(xdut.xcore.xmux.ring3)
-+ v(xdut.xcore.xmux.ring4)
++ v(xdut.xcore.xmux.gate) v(xdut.xcore.xmux.tub) v(xdut.xcore.xmux.tmb) v(xdut.xcore.xmux.tmf)
++ v(xdut.xcore.xmux.ring0) v(xdut.xcore.xmux.ring2c) v(xdut.xcore.xmux.ring0_m) v(xdut.xcore.xmux.ring0c)
++ v(xdut.xcore.xmux.ring1) v(xdut.xcore.xmux.ring1c) v(xdut.xcore.xmux.ring2) v(xdut.xcore.xmux.oscb)
++ v(xdut.xcore.xmux.osc) v(xdut.xcore.xmux.pha_m) v(xdut.xcore.xmux.pha) v(xdut.xcore.xmux.phbd)
++ v(xdut.xcore.xmux.phb_m) v(xdut.xcore.xmux.phb) v(xdut.xcore.xmux.phad) v(xdut.xcore.xmux.platea1)
++ v(xdut.xcore.xmux.platea1_m) v(xdut.xcore.xmux.platea) v(xdut.xcore.xmux.plateb1)
++ v(xdut.xcore.xmux.plateb1_m) v(xdut.xcore.xmux.plateb) v(xdut.xcore.xmux.boosta) v(xdut.xcore.xmux.boostb)
++ v(xdut.xcore.xmux.offg_m) v(xdut.xcore.xmux.offa_m) v(xdut.xcore.xmux.offb_m)
 .endc
 .end

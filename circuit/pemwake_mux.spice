@@ -6,37 +6,46 @@
 xpass out gate pad tub sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpassp out tmb pad vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* mode inverter
-xtmb_n tmb tm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtmb_p tmb tm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* mode input
+* every gate reads tm through an rc of a few ns. the fast edge of the tm pin
+* kicked the nand outputs and tmb up to 0.15 V past vdd.
+xtm_r tm tmf vss sky130_fd_pr__res_high_po w=0.35 l=35
+xtm_c tmf vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* wide pulldown, so an edge of out through the gate of xpassp moves tmb little
+xtmb_n tmb tmf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtmb_p tmb tmf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ring oscillator, runs only while tm is high
-* every clock device is longer than minimum to cut its leakage at ff_hot while
-* tm is low
-* long channels set a few MHz, so the pump keeps refreshing the gate while the
-* tester clock is stopped
-xring0_pa ring0 tm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xring0_pb ring0 ring4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xring0_na ring0 ring4 ring0_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xring0_nb ring0_m tm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xring1_n ring1 ring0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xring1_p ring1 ring0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xring2_n ring2 ring1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xring2_p ring2 ring1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xring3_n ring3 ring2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xring3_p ring3 ring2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xring4_n ring4 ring3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xring4_p ring4 ring3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* each stage drives a res_high_po into a mim cap, so the next input ramps over
+* tens of ns and no output is kicked past a rail by its own gate charge. the
+* l 7 um ring this replaces kicked its nodes 0.27 V outside vss..vdd.
+* 3 stages of about 300 kohm and 150 fF set a few MHz, so the pump keeps
+* refreshing the gate while the tester clock is stopped
+xring0_pa ring0 tmf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xring0_pb ring0 ring2c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xring0_na ring0 ring2c ring0_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xring0_nb ring0_m tmf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xring0_r ring0 ring0c vss sky130_fd_pr__res_high_po w=0.35 l=330
+xring0_c ring0c vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+xring1_n ring1 ring0c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xring1_p ring1 ring0c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xring1_r ring1 ring1c vss sky130_fd_pr__res_high_po w=0.35 l=330
+xring1_c ring1c vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+xring2_n ring2 ring1c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xring2_p ring2 ring1c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xring2_r ring2 ring2c vss sky130_fd_pr__res_high_po w=0.35 l=330
+xring2_c ring2c vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 
 * edge restoring pair
-xoscb_n oscb ring4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoscb_p oscb ring4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoscb_n oscb ring2c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoscb_p oscb ring2c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xosc_n osc oscb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xosc_p osc oscb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * non-overlapping phases
-* each phase rises only after the other has fallen and passed its delay pair, so
-* the cross-coupled pump never connects a rising plate to out
+* each phase rises only after the other has fallen and its rc copy has fallen
+* through the nor threshold, so the cross-coupled pump never connects a rising
+* plate to out
 xpha_pa pha_m osc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpha_pb pha phbd pha_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpha_na pha osc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -46,30 +55,29 @@ xphb_pb phb phad phb_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2
 xphb_na phb oscb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xphb_nb phb phad vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* delay pairs, l 2 um for a gap of a few nanoseconds
-xphad1_n phad1 pha vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphad1_p phad1 pha vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphad_n phad phad1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphad_p phad phad1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphbd1_n phbd1 phb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphbd1_p phbd1 phb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphbd_n phbd phbd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphbd_p phbd phbd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* non-overlap delay, an rc copy of each phase read by the other phase's nor
+* about 16 kohm and 100 fF give a gap of about 5 ns. inverters of l 2 um here
+* kicked their outputs 0.37 V outside vss..vdd on every edge, and the large cap
+* keeps the kick from the series pfet of the nor small.
+xphad_r pha phad vss sky130_fd_pr__res_high_po w=0.35 l=17.5
+xphad_c phad vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xphbd_r phb phbd vss sky130_fd_pr__res_high_po w=0.35 l=17.5
+xphbd_c phbd vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * plate drivers
 * gated with tm so both plates rest low while tm is low. a plate left high
 * would fall on the first edge after tm rises and drive its released boost
 * node about 0.9 V below vss.
 xplatea1_na platea1 pha platea1_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xplatea1_nb platea1_m tm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xplatea1_nb platea1_m tmf vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xplatea1_pa platea1 pha vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xplatea1_pb platea1 tm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xplatea1_pb platea1 tmf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xplatea_n platea platea1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xplatea_p platea platea1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xplateb1_na plateb1 phb plateb1_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xplateb1_nb plateb1_m tm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xplateb1_nb plateb1_m tmf vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xplateb1_pa plateb1 phb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xplateb1_pb plateb1 tm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xplateb1_pb plateb1 tmf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xplateb_n plateb plateb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xplateb_p plateb plateb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -98,7 +106,7 @@ xhold gate out sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 * holds the gate near vdd - V_T in test mode, so the first pump cycle after tm
 * rises does not have to charge it from vss. without it that boost node fell
 * 0.28 V below vss at ff_hot when its plate first fell.
-xprime vdd tm gate tub sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprime vdd tmf gate tub sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * p-well in deep n-well
 * tied to out through the boosted gate in test mode, to vss otherwise

@@ -321,14 +321,15 @@ def test_mux_stress_known_answer(tmp_path, monkeypatch):
     gate[4] = 2.1
     stress_record(tmp_path / "mux_stress.dat", gate)
     figures = measure.bench_mux_stress(tmp_path)
-    # gate to vss of xpass, 2.1 V, beats gate to tm (0.3 V) and out to vss
+    # gate to vss of xpass, 2.1 V, beats gate to tm (0.3 V), out to vss and the inverter's 1.8 V
     assert figures["stress_v"] == pytest.approx(2.1, abs=1e-9)
+    assert figures["boosted_stress_v"] == pytest.approx(2.1, abs=1e-9)
     # the inverter sees tm against tmb and vss, and touches no boosted net
     assert figures["clock_stress_v"] == pytest.approx(1.8, abs=1e-9)
     assert figures["out_max_v"] == pytest.approx(0.8, abs=1e-9)
 
 
-def test_mux_stress_keeps_clock_overshoot_apart(tmp_path, monkeypatch):
+def test_mux_stress_counts_clock_overshoot(tmp_path, monkeypatch):
     netlist = tmp_path / "mux.spice"
     netlist.write_text(STRESS_NETLIST)
     monkeypatch.setattr(measure, "MUX_NETLIST", netlist)
@@ -336,8 +337,10 @@ def test_mux_stress_keeps_clock_overshoot_apart(tmp_path, monkeypatch):
     tmb[5] = -0.4
     stress_record(tmp_path / "mux_stress.dat", np.full(11, 1.9), {"v(xdut.xcore.xmux.tmb)": tmb})
     figures = measure.bench_mux_stress(tmp_path)
+    # tmb 0.4 V below vss puts 2.2 V between tm and tmb of the inverter
+    assert figures["stress_v"] == pytest.approx(2.2, abs=1e-9)
     assert figures["clock_stress_v"] == pytest.approx(2.2, abs=1e-9)
-    assert figures["stress_v"] == pytest.approx(1.9, abs=1e-9)
+    assert figures["boosted_stress_v"] == pytest.approx(1.9, abs=1e-9)
 
 
 @pytest.mark.parametrize("low, high", [(-1.3, 2.0), (-2.5, 1.2)])
