@@ -37,8 +37,10 @@ meas tran out255_v avg v(out255) from=101u to=102u
 meas tran pad255_v avg v(pad255) from=101u to=102u
 meas tran out224_v avg v(out224) from=101u to=102u
 meas tran pad224_v avg v(pad224) from=101u to=102u
-meas tran pad255_min min v(pad255) from=101u to=102u
-meas tran pad255_max max v(pad255) from=101u to=102u
+meas tran pad255_pp pp v(pad255) from=101u to=102u
+meas tran out255_pp pp v(out255) from=101u to=102u
+meas tran pad224_pp pp v(pad224) from=101u to=102u
+meas tran out224_pp pp v(out224) from=101u to=102u
 meas tran early255_v avg v(pad255) from=2.5u to=3u
 
 let lsb = full_v/255
@@ -48,10 +50,18 @@ let error_lsb = error_255_lsb
 if error_224_lsb > error_lsb
   let error_lsb = error_224_lsb
 end
-let ripple_lsb = (pad255_max - pad255_min)/lsb
+* a tester reads the mean of pad over the window, so the ripple is kept apart
+let pad_ripple_lsb = pad255_pp/lsb
+if pad224_pp > pad255_pp
+  let pad_ripple_lsb = pad224_pp/lsb
+end
+let out_ripple_lsb = out255_pp/lsb
+if out224_pp > out255_pp
+  let out_ripple_lsb = out224_pp/lsb
+end
 let drift_lsb = abs(pad255_v - early255_v)/lsb
 let load_shift_lsb = abs(full_v - out255_v)/lsb
 let full_scale_v = full_v
-print error_lsb error_255_lsb error_224_lsb ripple_lsb drift_lsb load_shift_lsb full_scale_v
+print error_lsb error_255_lsb error_224_lsb pad_ripple_lsb out_ripple_lsb drift_lsb load_shift_lsb full_scale_v
 .endc
 .end
