@@ -163,14 +163,65 @@ Hold bench run time
    with a time step too small where a source breakpoint fell exactly between two output points,
    so the search range is offset from round values.
 
-Open: mux device voltage after a large fall of out
-   When out falls by 0.7 V or more in test mode, the gate and pump devices of the mux see up to
-   2.2 V for one pump cycle (1.84 V at ss_cold), above the 1.98 V rating. The cross-coupled pump's
-   output pfet pair needs the rising phase first while its charge nfet pair needs the falling
-   phase first. Taking the pump charge from pad with 50 fF from gate to pad held the peak to
-   1.93 V but raised the pad ripple to about 1 LSB, so it was not kept. A four-phase pump, or
-   separate drivers for the select gates, is the fix. In use the tester steps one LSB at a time,
-   and only a large code change in test mode causes it.
+Mux clock overshoot
+   The ring oscillator (L 7 µm inverters) and the non-overlap delay pairs (L 2 µm inverters)
+   kicked their own outputs outside vss..vdd on every edge, because the gate charge of a long
+   device is large against its small load. The delay pair outputs reached -0.37 V and 2.03 V
+   and the ring nodes -0.28 V and 1.98 V, so the clock devices saw up to 2.17 V at tt (mux_stress
+   bench, tt, schematic, before the change). Each ring stage now drives a res_high_po of about
+   300 kΩ into a 150 fF MIM capacitor, and each phase reaches the other phase's NOR through
+   about 16 kΩ and 100 fF, so every gate input ramps over nanoseconds. The ring runs at
+   4.0 MHz at tt and 2.3 MHz at ss_cold, and the non-overlap gap is about 9 ns at tt. The next
+   largest kick came from the fast edge of the tm pin, which raised the NAND outputs and tmb up
+   to 0.15 V past vdd, so every gate now reads tm through an RC of a few nanoseconds.
+
+Open: mux device voltage at ff_hot
+   The largest voltage across any two terminals of any mux device is 1.891 V at tt, 1.725 V at
+   ss_cold and 1.712 V at ss_hot, and 2.041 V at ff_hot against 1.98 V (mux_stress bench,
+   schematic). The boosted devices stay at 1.891 V at tt and 2.006 V at ff_hot, so the large
+   fall of out that the cross-coupled pump could not follow is no longer the limit. At ff_hot the
+   supply is itself 1.98 V, so the row leaves no room for any node that leaves vss..vdd. The
+   plate drivers still kick the plates 30 to 60 mV past a rail through their own gate charge
+   (2.041 V across xplateb_p), the boost nodes dip 20 to 90 mV below out in the first pump cycle
+   after tm rises (2.006 V across xoffb_c), and out itself dips 18 mV below vss when the array
+   steps, which puts 2.0 V across the drain and well of xpassp. Three attempts were made, each
+   checked in a short deck of the mux alone (out stepped to full scale and back through 1.4 kΩ,
+   tm through a kit buffer), which was not committed:
+
+   ==================================================================  ========  ========
+   Attempt (short deck, schematic)                                     tt        ff_hot
+   ==================================================================  ========  ========
+   RC ring and RC non-overlap delay                                    1.955 V   not run
+   tm read through an RC, wide tmb pulldown                            1.891 V   not run
+   NOR series pfets swapped (reverted, their middle node rose 0.17 V)  1.968 V   2.112 V
+   Larger delay capacitor (kept)                                       1.891 V   2.044 V
+   ==================================================================  ========  ========
+
+   An RC between the phase NANDs and the plate drivers would lower the plate kick, but every
+   gate output that drives a gate directly kicks in the same way, and out and the pfet well at
+   vdd set a floor near 2.0 V at ff_hot. In use the tester steps one LSB at a time.
+
+Mux dwell ripple
+   After the 100 µs pause, pad reads within 0.012 LSB of out at tt. Out ripples 21.6 mV peak to
+   peak (6.9 LSB) at the pump frequency, because the divider capacitors inject charge into out
+   while both boost nodes fall during the non-overlap gap, and pad ripples 1.05 LSB through the
+   switch and the 20 pF. The tester reads the mean of pad, so the ripple is printed apart from
+   the error. A smaller divider capacitor with a larger pump capacitor was not tried.
+
+Test mux results
+   Every figure comes from the schematic, from runs of ``signoff sim signoff/pemwake.toml BENCH
+   --corner CORNER -j 1`` with no mismatch samples.
+
+   ==============================  ========  ========  ========  ========  ========
+   Figure                          tt        ss_cold   ss_hot    ff_hot    Limit
+   ==============================  ========  ========  ========  ========  ========
+   mux_stress.stress_v (V)         1.891     1.725     1.712     2.041     ≤ 1.98
+   mux_dwell.error_lsb (LSB)       0.0123    0.0005    0.0177    0.0312    ≤ 0.5
+   mux_dwell.pad_ripple_lsb        1.05      0.91      0.82      1.39
+   mux_dwell.out_ripple_lsb        6.90      4.90      5.98      8.80
+   mux_ron.ron_max_ohm (Ω)         240       302       434       264       ≤ 1000
+   mux_ron.idd_off_ua (µA)         0.00004   0.00003   0.00035   0.00056
+   ==============================  ========  ========  ========  ========  ========
 
 Sign-off run time
    The whole CI run on a clean clone took 25.8 minutes on 8 cores. The 20 linearity samples take
