@@ -223,6 +223,9 @@ Test mux results
    mux_ron.idd_off_ua (µA)         0.00004   0.00003   0.00035   0.00056
    ==============================  ========  ========  ========  ========  ========
 
+   With the RC ring the macro's power-down current is 1.27 µA at ff_hot (powerdown bench,
+   ff_hot, schematic), against 5 µA.
+
 Sign-off run time
    The whole CI run on a clean clone took 25.8 minutes on 8 cores. The 20 linearity samples take
    131 CPU-minutes of it, 430 s for the longest, and no run comes near the 10 minute cap
