@@ -74,7 +74,7 @@ Rows of the project's own, from the design review, in the same run:
 | Static error with each segment added in turn | ≤ 0.5 LSB | 0.043 LSB | ff_hot |
 | Driver latch hold margin | ≥ 100 ps | 270 ps | ff_hot |
 | Clock edge to steering-pair crossing | ≤ 1.5 ns | 0.59 ns | ss_cold |
-| Test mux on-resistance, 0 to 1 V | ≤ 1 kΩ | 287 Ω | ss_hot |
+| Test mux on-resistance, 0 to 1 V | ≤ 1 kΩ | 434 Ω | ss_hot |
 
 No row bounds full scale under mismatch. In the same run it spread from 0.58 V to 1.04 V over the
 20 linearity samples, because the bias's reference mirrors are small, and `doc/design_notes.rst`
