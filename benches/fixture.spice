@@ -1,8 +1,11 @@
 * reference sink: the chip's nmos mirror pulls iref out of the macro
+* 1920 um^2 a side keeps the mirror's own mismatch near 0.2% of iref, so full scale under
+* mismatch shows the macro's spread and not the bench's; a larger gate would charge too slowly
+* from 10 uA for the start-up benches, which read 1 us after the supply ramp
 .subckt bench_iref iref vss vsupply
 ireference vsupply nref 10u
-xdiode nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmirror iref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror iref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends bench_iref
 
 * detector input and tester load, kit mim capacitors

@@ -34,11 +34,11 @@ vvss vss 0 0
 vref vref 0 {vdd}
 vpd pd 0 0
 ireference vref nsource 10u
-xdiode nsource nsource vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmirror iref nsource vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode nsource nsource vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror iref nsource vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdut vdd vss iref pd vbp vbc probe_a probe_b {name}
-xsource s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 m=255 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcascode o vbc s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=255 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 m=255 mult=255 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode o vbc s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=255 mult=255 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload o vss vss sky130_fd_pr__res_high_po w=5.73 l=30
 vprobe probe_a probe_b dc 0 ac 1
 iprobe 0 probe_b dc 0 ac 0

@@ -56,16 +56,16 @@ xnholdn hold_n hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 
 * reference input
 * 5 uA a finger at L 0.5 um: small gate area, so 10 uA charges nref quickly at wake-up
-xmref nref nref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref nref nref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * series switch that opens the iref path in power-down
 xsiref nref awake iref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpnref nref awake vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * sink gate line, 5 uA a finger
 * 1:1 copy of xmref
-xmmir ng nref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmmir ng nref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * unit finger of every sink below, W 2 um L 0.5 um at 5 uA
-xmsink ng ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsink ng ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnng ng sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boost copy of the sink gate line, ten times the current at the same density
@@ -74,33 +74,33 @@ xnnrefb nrefb boost nref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xpnrefb nrefb boost_n nref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpnrefbpark nrefb late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ten times xmmir, so the boost sinks see the same density
-xmmirb ngb nrefb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmmirb ngb nrefb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ten times xmsink
-xmsinkb ngb ngb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsinkb ngb ngb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsngb ngb boost ng vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnngb ngb late_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * vbp diode, 58 unit replicas at 130 uA, so 2.24 uA a unit
-xmdiode sdiode vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 m=58 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdiode sdiode vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 m=58 mult=58 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * cascode replicas, so the diode's source sees the V_SD of the array's sources
-xmdiodec vbpd vbc sdiode vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=58 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdiodec vbpd vbc sdiode vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=58 mult=58 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 27 fingers, one over the 26 of the ratio, for the 3.7% the reference mirrors lose at tt
-xmdsink vbpd ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=27 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdsink vbpd ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=27 mult=27 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * power-down pull-up of vbpd
 xpvbpd vbpd awake vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * boost diode, 464 unit replicas at 1.04 mA, the density of the vbp diode
 * diode and sink share dboost, so the pair is balanced whenever its switch opens and its
 * own gate charge, which moves once its current is cut, stays off vbp
-xmboost sboost dboost vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 m=464 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmboostc dboost vbcb sboost vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=464 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbsink dboost ngb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=216 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmboost sboost dboost vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 m=464 mult=464 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmboostc dboost vbcb sboost vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=464 mult=464 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbsink dboost ngb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=216 mult=216 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * wide join switches, so the 1 mA boost current drops little across them
 xnboostsw dboost boost vbpd vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpboostsw dboost boost_n vbpd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * vbp noise capacitance, 22 pF of pfet gate, inverted at every corner (V_SG above 1 V)
-xcvbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=13 m=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcvbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=13 m=10 mult=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * vbp filter and its bypass
 * every switched branch lands on vbpd, so switch leakage at 125 C never flows through the filter resistor
@@ -116,13 +116,13 @@ xpctop ctop sleep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * about 16.5 kohm, a 0.33 V drop at 20 uA: the unit source's V_SD, rising with temperature
 xrctop ctop cdrop vss sky130_fd_pr__res_high_po w=0.69 l=34
 * nine cascode replicas at 20 uA, the array's cascode density
-xmcasc vbc vbc cdrop vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcasc vbc vbc cdrop vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=9 mult=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * four sink fingers, 20 uA; saturated at every corner (headroom bench)
-xmcsink vbc ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcsink vbc ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xncpark vbc sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boost copy of the vbc branch, ten times wider
-xpctopb ctopb late_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpctopb ctopb late_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrctopb0 ctopb cdropb vss sky130_fd_pr__res_high_po w=0.69 l=34
 xrctopb1 ctopb cdropb vss sky130_fd_pr__res_high_po w=0.69 l=34
 xrctopb2 ctopb cdropb vss sky130_fd_pr__res_high_po w=0.69 l=34
@@ -133,8 +133,8 @@ xrctopb6 ctopb cdropb vss sky130_fd_pr__res_high_po w=0.69 l=34
 xrctopb7 ctopb cdropb vss sky130_fd_pr__res_high_po w=0.69 l=34
 xrctopb8 ctopb cdropb vss sky130_fd_pr__res_high_po w=0.69 l=34
 xrctopb9 ctopb cdropb vss sky130_fd_pr__res_high_po w=0.69 l=34
-xmcascb vbcb vbcb cdropb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=90 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcsinkb vbcb ngb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcascb vbcb vbcb cdropb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=90 mult=90 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcsinkb vbcb ngb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=40 mult=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnvbcsw vbcb boost vbc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpvbcsw vbcb boost_n vbc vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnvbcbpark vbcb late_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42

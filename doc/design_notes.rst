@@ -80,6 +80,25 @@ Full scale 3% low
    modulation. The vbp sink has 27 fingers instead of 26, and the boost sink 216 instead of
    208 to keep the 8:1 density.
 
+Mirror copies simulated with one finger's mismatch
+   Every mirror, replica and boost copy in the bias was written as m = N alone, so each copy
+   drew one finger's mismatch for all N fingers. With mult = N added to each of them, 6
+   mismatch samples of the wakeup bench at tt gave wake-up from 125 to 249 ns (3 of them over
+   200 ns) and a final full-scale output from 0.678 to 0.859 V, σ 0.067 V or 8.3% (``signoff
+   sim signoff/pemwake.toml wakeup --corner tt --samples 6``, schematic, with the W 4 µm,
+   L 2 µm reference sink of the benches). The spread is in the circuit and not only in its
+   simulation: the reference mirrors are W 2 µm, L 0.5 µm fingers.
+
+Bench reference sink
+   The benches' reference sink, which stands for the chip's reference, was a W 4 µm, L 2 µm
+   nfet pair whose own mismatch (about 2% of iref over 16 samples) landed in full scale. It is
+   now W 4 µm, L 20 µm with m = 24 and mult = 24 on each side (0.18% expected). A sink with
+   3200 µm² a side (0.1%) charged its own gate too slowly for the start-up benches: 10 µA
+   left it 0.56% low 1 µs after the supply ramp. With the larger sink on the old bias, the
+   wakeup bench at tt (no mismatch) no longer settled: the sink's drain capacitance at the iref
+   pin pulled nref far below its operating point when the pin switch closed, the boost copies
+   overshot, and the output was still 5% high when the filter bypass opened.
+
 Noise
 -----
 
