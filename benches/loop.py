@@ -20,13 +20,10 @@ LOOPS = {
     "reference_diode": (["xmref"], "nref"),
     "sink_diode": (["xmsink"], "ng"),
     "vbc_diode": (["xmcasc"], "vbc"),
+    "vbcd_diode": (["xmcascd"], "vbcd"),
+    "vbc_reference": (["xmvdiode"], "nvc"),
 }
-BOOST_LOOPS = {
-    "reference_diode": (["xmref"], "nref"),
-    "vbp_diode": (["xmdiode", "xmboost"], "vbpd"),
-    "sink_diode": (["xmsink", "xmsinkb"], "ng"),
-    "vbc_diode": (["xmcasc", "xmcascb"], "vbc"),
-}
+BOOST_LOOPS = dict(LOOPS, vbc_diode=(["xmcasc", "xmcascb"], "vbc"))
 
 BENCH = """* bench around {name}
 vvdd vdd 0 {vdd}
@@ -83,8 +80,8 @@ def broken_copy(text, name, devices, driver, boost):
         if fields[0] in devices:
             fields[2] = "probe_b"
             moved += 1
-        elif boost and fields[0] in ("xnt1", "xnt2"):
-            # both timers held in reset with the cell awake: the window state
+        elif boost and fields[0] == "xnt1":
+            # the vbc boost timer held in reset with the cell awake: the window state
             fields[2] = "vdd"
         lines[index] = " ".join(fields)
     if moved != len(devices):
@@ -117,7 +114,8 @@ def main():
             if run.returncode != 0 or not found:
                 sys.stdout.write(run.stdout[-2000:] + run.stderr[-2000:])
                 raise SystemExit(f"loop: {name} failed")
-            margins[name] = float(found.group(1))
+            # cph unwraps the phase from 1 kHz, so a loop can come out a whole turn away
+            margins[name] = (float(found.group(1)) + 180.0) % 360.0 - 180.0
             print(f"pm_{name}_deg = {margins[name]:.2f}")
     print(f"phase_margin_deg = {min(margins.values()):.2f}")
 

@@ -192,6 +192,66 @@ def bench_wakeup(directory):
     figures["wakeup_ns"] = max(figures.values())
     figures["final_v"] = final
     figures["drift_lsb"] = abs(sample(time, out, stimuli.WAKE_DRIFT_AT) - final) / lsb
+    figures.update(filter_steps(data, vdd, lsb, stimuli.wake_edges()[-1]))
+    return figures
+
+
+def filter_steps(data, vdd, lsb, wake):
+    """Steps on out after the last wake: where the filter is joined again (the held vbp meeting
+    vbpd) and where its bypass is released, the wide switch first and then the narrow one."""
+    time, out = column(data, "time"), column(data, "v(out)")
+    prefix = "v(xdut.xcore.xbias."
+    joined = crossing(time, column(data, prefix + "join)"), vdd / 2, False, wake)
+    wide = crossing(time, column(data, prefix + "wide)"), vdd / 2, True, joined)
+    narrow = crossing(time, column(data, prefix + "narrow)"), vdd / 2, True, wide)
+    if not joined < wide < narrow:
+        raise MeasureError("the filter is not joined and released in order")
+    before_join = sample(time, out, joined - 5e-9)
+    before_release = sample(time, out, wide - 5e-9)
+    released = sample(time, out, narrow + stimuli.WAKE_RELEASE_READ)
+    return {"join_step_lsb": abs(before_release - before_join) / lsb,
+            "bypass_step_lsb": abs(released - before_release) / lsb}
+
+
+def bench_wakeup_mismatch(directory):
+    data = load(directory / "wakeup_mismatch.dat")
+    time, out, pd = column(data, "time"), column(data, "v(out)"), column(data, "v(pd)")
+    final, lsb = full_scale_final(time, out, stimuli.MISMATCH_FINAL)
+    vdd = supply()
+    edge = crossing(time, pd, vdd / 2, True, stimuli.MISMATCH_SLEEP[1] - 1e-9)
+    window_end = crossing(time, column(data, "v(xdut.xcore.xbias.boost)"), vdd / 2, True, edge)
+    return {"wakeup_ns": settle_time(time, out, edge, final, 0.5 * lsb) * 1e9,
+            "landing_error_lsb": abs(sample(time, out, window_end) - final) / lsb,
+            "final_v": final}
+
+
+def bench_bias_hold(directory):
+    """The bias alone after a 1 ms sleep: held-vbp error, vbp droop, and the time each node of the
+    restarting reference chain takes to come within HOLD_BAND of its final current, against the
+    moment the filter is joined again."""
+    data = load(directory / "bias_hold.dat")
+    time, pd, out = column(data, "time"), column(data, "v(pd)"), column(data, "v(o)")
+    vdd = supply()
+    asleep = crossing(time, pd, vdd / 2, False, stimuli.HOLD_SLEEP[0] - 1e-9)
+    wake = crossing(time, pd, vdd / 2, True, stimuli.HOLD_SLEEP[1] - 1e-9)
+    joined = crossing(time, column(data, "v(xdut.join)"), vdd / 2, False, wake)
+    final, lsb = full_scale_final(time, out, stimuli.HOLD_FINAL)
+    figures = {"hold_error_lsb": abs(sample(time, out, wake + stimuli.HOLD_READ) - final) / lsb}
+    vbp = column(data, "v(vbp)")
+    figures["vbp_droop_mv"] = (sample(time, vbp, wake - 1e-9) - sample(time, vbp, asleep + 10e-6)) * 1e3
+    currents = {"nref": "@m.xdut.xmmir.msky130_fd_pr__pfet_01v8[id]",
+                "ng": "@m.xdut.xmdsink.msky130_fd_pr__nfet_01v8[id]",
+                "vbpd": "@m.xdut.xmdiode.msky130_fd_pr__pfet_01v8[id]"}
+    window = time < joined
+    for name, key in currents.items():
+        current = np.abs(column(data, key))
+        target = average(time, current, *stimuli.HOLD_FINAL)
+        if target <= 0:
+            raise MeasureError(f"no current in the {name} branch at the end of the record")
+        settled = settle_time(time[window], current[window], wake, target, stimuli.HOLD_BAND * target)
+        figures[f"settle_{name}_ns"] = settled * 1e9
+    figures["join_ns"] = (joined - wake) * 1e9
+    figures["margin_ns"] = figures["join_ns"] - max(figures[f"settle_{name}_ns"] for name in currents)
     return figures
 
 

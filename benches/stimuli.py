@@ -95,12 +95,26 @@ STEP_CODES = [0] * 8 + [255] * 6 + [0] * 6
 
 WAKE_CLOCKS = 4
 WAKE_PERIOD = 25e-9
-WAKE_EVENTS = [(0.0, 1), (200e-9, 0), (800e-9, 1), (850e-9, 0), (1450e-9, 1), (1750e-9, 0)]
+# the operating point is awake; the first sleep lasts 1 ms, the longest the held vbp is sized for
+WAKE_EVENTS = [(0.3e-6, 1), (1.0003e-3, 0), (1.0009e-3, 1), (1.00095e-3, 0), (1.00155e-3, 1), (1.00185e-3, 0)]
 WAKE_SLEEPS = ["full", "50 ns", "300 ns"]
 # the vbp filter's time constant is about 0.2 ms at ss_hot; the tail runs ten of them
-WAKE_STOP = 2.4e-3
-WAKE_FINAL = (2.38e-3, 2.4e-3)
-WAKE_DRIFT_AT = 1.9e-3
+WAKE_STOP = 3.4e-3
+WAKE_FINAL = (3.38e-3, 3.4e-3)
+WAKE_DRIFT_AT = 2.9e-3
+# the step that the filter bypass leaves is read this long after its narrow switch opens
+WAKE_RELEASE_READ = 20e-6
+
+MISMATCH_SLEEP = (0.3e-6, 10.3e-6)
+MISMATCH_STOP = 13.8e-6
+MISMATCH_FINAL = (13.5e-6, 13.8e-6)
+
+HOLD_SLEEP = (1e-6, 1.001e-3)
+HOLD_STOP = 1.006e-3
+HOLD_FINAL = (1.0055e-3, 1.006e-3)
+# the held output is read once vbc has landed and before the filter is joined again
+HOLD_READ = 300e-9
+HOLD_BAND = 0.002
 
 POWER_PERIOD = 25e-9
 POWER_CYCLES = 24
@@ -158,13 +172,32 @@ def wakeup():
 
 def wake_windows():
     """Each wake edge with the end of the time it is given to settle."""
-    edges = [time for time, level in WAKE_EVENTS if level == 0]
-    sleeps = [time for time, level in WAKE_EVENTS if level == 1 and time > 0] + [WAKE_STOP]
-    return list(zip(edges, sleeps))
+    windows = []
+    for time, level in WAKE_EVENTS:
+        if level == 0:
+            later = [other for other, high in WAKE_EVENTS if high == 1 and other > time]
+            windows.append((time, later[0] if later else WAKE_STOP))
+    return windows
 
 
 def wake_edges():
     return [time for time, level in WAKE_EVENTS if level == 0]
+
+
+def wakeup_mismatch():
+    schedule = Schedule("wakeup_mismatch", stop=MISMATCH_STOP)
+    schedule.set_code(0.0, 255)
+    schedule.clock(0.0, WAKE_PERIOD, WAKE_CLOCKS)
+    schedule.set("pd", MISMATCH_SLEEP[0], 1)
+    schedule.set("pd", MISMATCH_SLEEP[1], 0)
+    return schedule
+
+
+def bias_hold():
+    schedule = Schedule("bias_hold", stop=HOLD_STOP)
+    schedule.set("pd", HOLD_SLEEP[0], 1)
+    schedule.set("pd", HOLD_SLEEP[1], 0)
+    return schedule
 
 
 def power():
@@ -202,8 +235,9 @@ def powerdown():
     return schedule
 
 
-SCHEDULES = {"transfer": transfer, "linearity": linearity, "step": step, "wakeup": wakeup, "power": power,
-             "startup": startup, "startup_late": startup_late, "powerdown": powerdown}
+SCHEDULES = {"transfer": transfer, "linearity": linearity, "step": step, "wakeup": wakeup,
+             "wakeup_mismatch": wakeup_mismatch, "power": power,
+             "startup": startup, "startup_late": startup_late, "powerdown": powerdown, "bias_hold": bias_hold}
 
 
 def main():

@@ -1,4 +1,4 @@
-Pemwake wakeup: code 255, wake after a full, a 50 ns and a 300 ns sleep
+Pemwake wakeup: code 255, wake after a 1 ms, a 50 ns and a 300 ns sleep
 .include ../circuit/pemwake.spice
 .include fixture.spice
 .include stim/wakeup.spice
@@ -14,16 +14,16 @@ xreference iref vss vdrv bench_iref
 xdut vdd vss iref pd clk tm tck rst_n code0 code1 code2 code3 code4 code5 code6 code7 out pad pemwake
 xload out pad vss bench_load
 
-* the operating point holds pd high, so the first wake starts from a settled power-down
+* the operating point is awake and settled, so the first sleep starts from a vbp the bias has set
 * settling is read to a fraction of an LSB, so the tolerance is ten times tighter than the default
 .option reltol=1e-4
 * the tail is quiet, so the step may grow to 1 us; breakpoints and the error control keep it fine at each edge
 .tran 1u {tstop}
 .control
-save v(out) v(pd) v(xdut.xcore.vbp) v(xdut.xcore.vbc)
+save v(out) v(pd) v(xdut.xcore.vbp) v(xdut.xcore.vbc) v(xdut.xcore.xbias.join) v(xdut.xcore.xbias.wide) v(xdut.xcore.xbias.narrow)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.dat v(out) v(pd) v(xdut.xcore.vbp) v(xdut.xcore.vbc)
+wrdata wakeup.dat v(out) v(pd) v(xdut.xcore.vbp) v(xdut.xcore.vbc) v(xdut.xcore.xbias.join) v(xdut.xcore.xbias.wide) v(xdut.xcore.xbias.narrow)
 .endc
 .end

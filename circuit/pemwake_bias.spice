@@ -15,9 +15,14 @@ xnawake2 awake notready vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=
 xpsleep sleep awake vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnsleep sleep awake vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* boost timer, reset at once while asleep
+* reference chain enable
+* the chain runs from pd alone, so at power-on it starts during the supply ramp
+xppdn pd_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnpdn pd_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* vbc boost timer, reset at once while asleep
 xpt1 t1r sleep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrt1 t1r t1 vss sky130_fd_pr__res_high_po w=0.35 l=105
+xrt1 t1r t1 vss sky130_fd_pr__res_high_po w=0.35 l=40
 xct1 vdd t1 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=16 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xnt1 t1 sleep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xprun1 run1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -32,84 +37,123 @@ xpboost boost boost_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 
 xnboost boost boost_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * late copy of boost_n, rising a few ns after boost falls
-* the boost replicas are shut down only after every join switch has opened, so they leave no step behind
+* the boost replica is shut down only after its join switches have opened, so it leaves no step behind
 xplate late_n boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnlate late_n boost vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xplatep late late_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnlatep late late_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* bypass timer
+* join timer, about 1.5 us at tt: the reference chain restarts from the rails in under 1 us
 xpt2 t2r sleep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrt2 t2r t2 vss sky130_fd_pr__res_high_po w=0.35 l=230
+xrt2 t2r t2 vss sky130_fd_pr__res_high_po w=0.35 l=1150
 xct2 vdd t2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=18 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnt2 t2 sleep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xprun2 run2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnrun2 run2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* hold = not sleep and not run2, engages the vbp filter
-xphold1 hold_m sleep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xphold2 hold run2 hold_m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnhold1 hold sleep vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xnhold2 hold run2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xpholdn hold_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnholdn hold_n hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* join = awake and not run2
+xpjoinn1 join_n awake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpjoinn2 join_n run2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnjoinn1 join_n awake join_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnjoinn2 join_m done2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdone2 done2 run2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndone2 done2 run2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpjoin join join_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnjoin join join_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* reference input
-* 5 uA a finger at L 0.5 um: small gate area, so 10 uA charges nref quickly at wake-up
-xmref nref nref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* series switch that opens the iref path in power-down
-xsiref nref awake iref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpnref nref awake vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* first release timer, started by join
+xpt3 t3r join_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrt3 t3r t3 vss sky130_fd_pr__res_high_po w=0.35 l=230
+xct3 vdd t3 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=18 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnt3 t3 join_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xprun3 run3 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnrun3 run3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* sink gate line, 5 uA a finger
-* 1:1 copy of xmref
-xmmir ng nref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* unit finger of every sink below, W 2 um L 0.5 um at 5 uA
-xmsink ng ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnng ng sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* second release timer, started when the first runs out
+xpt4 t4r run3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrt4 t4r t4 vss sky130_fd_pr__res_high_po w=0.35 l=230
+xct4 vdd t4 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=18 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnt4 t4 run3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xprun4 run4 t4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnrun4 run4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* boost copy of the sink gate line, ten times the current at the same density
-* switched at its gate: a drain switch moves the gate charge of the mirror and kicks nref
-xnnrefb nrefb boost nref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpnrefb nrefb boost_n nref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpnrefbpark nrefb late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ten times xmmir, so the boost sinks see the same density
-xmmirb ngb nrefb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ten times xmsink
-xmsinkb ngb ngb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsngb ngb boost ng vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnngb ngb late_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* fresh latch: set while the supply is not ready, cleared when the wide bypass switch first opens
+* vbp holds nothing worth keeping until then, so the filter stays bypassed
+xpdone3 done3 run3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndone3 done3 run3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpfresh1 fresh_m1 done3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpfresh2 fresh stale fresh_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnfresh1 fresh done3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xnfresh2 fresh stale vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpstale1 stale_m1 notready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpstale2 stale fresh stale_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnstale1 stale notready vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xnstale2 stale fresh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* filter switch gates
+* iso = fresh or join; wide = fresh or (join and run3); narrow = fresh or (join and run4)
+xpison1 iso_nm fresh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpison2 iso_n join iso_nm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnison1 iso_n fresh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xnison2 iso_n join vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpisobuf iso iso_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnisobuf iso iso_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpwiden1 wide_nm fresh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpwiden2 wide_n join wide_nm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpwiden3 wide_n run3 wide_nm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnwiden1 wide_n fresh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xnwiden2 wide_n join wide_ns vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnwiden3 wide_ns run3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpwide wide wide_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnwide wide wide_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpnarrown1 narrow_nm fresh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpnarrown2 narrow_n join narrow_nm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpnarrown3 narrow_n run4 narrow_nm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnnarrown1 narrow_n fresh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xnnarrown2 narrow_n join narrow_ns vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnnarrown3 narrow_ns run4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpnarrow narrow narrow_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnnarrow narrow narrow_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* reference input, 10 uA at gm/ID 10 (V_SG 1.32 V at ss_cold leaves the iref pin near 0.3 V)
+xmref nref nref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4.5 m=9 mult=9 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsiref nref pd_n iref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpnref nref pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* sink gate line, 20 uA from twice the reference finger count
+xmmir ng nref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4.5 m=18 mult=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 3.6 uA a square keeps V_DSAT of the vbpd sink at 0.13 V at ss_cold
+xmsink ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=5 m=7 mult=7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnng ng pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vbp diode, 58 unit replicas at 130 uA, so 2.24 uA a unit
 xmdiode sdiode vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 m=58 mult=58 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * cascode replicas, so the diode's source sees the V_SD of the array's sources
-xmdiodec vbpd vbc sdiode vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=58 mult=58 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 27 fingers, one over the 26 of the ratio, for the 3.7% the reference mirrors lose at tt
-xmdsink vbpd ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=27 mult=27 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* power-down pull-up of vbpd
-xpvbpd vbpd awake vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* boost diode, 464 unit replicas at 1.04 mA, the density of the vbp diode
-* diode and sink share dboost, so the pair is balanced whenever its switch opens and its
-* own gate charge, which moves once its current is cut, stays off vbp
-xmboost sboost dboost vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 m=464 mult=464 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmboostc dboost vbcb sboost vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=464 mult=464 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbsink dboost ngb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=216 mult=216 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* wide join switches, so the 1 mA boost current drops little across them
-xnboostsw dboost boost vbpd vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpboostsw dboost boost_n vbpd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* their gates are on a vbc copy of their own: when the chain restarts, vbpd falls by 1.2 V and
+* their overlap charge moved vbc itself 15 mV while the array was already running on it
+xmdiodec vbpd vbcd sdiode vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=58 mult=58 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdsink vbpd ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=5 m=46 mult=46 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* power-down pull-up of vbpd; it also holds every filter switch off with its gate below its source
+xpvbpd vbpd pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vbp noise capacitance, 22 pF of pfet gate, inverted at every corner (V_SG above 1 V)
 xcvbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=13 m=10 mult=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* vbp filter and its bypass
-* every switched branch lands on vbpd, so switch leakage at 125 C never flows through the filter resistor
+* vbp filter, its isolation switch and its two-step bypass
+* vbp floats on its 37 pF through every sleep; the switches are nfets whose gate sits at vss while
+* both their terminals are at vbp or above, so they leak only their junctions
 * 5.3 Mohm with about 30 pF puts the pole near 1 kHz, below the band where the reference chain's flicker noise counts
-xrfilter vbpd vbp vss sky130_fd_pr__res_high_po w=0.35 l=5700
-* two fingers with vbp on the shared middle diffusion: junction leakage at 125 C into the 5.3 Mohm
-* filter would otherwise offset vbp by about 0.3 mV and drift the output for a millisecond after wake-up
-xnbypass vbpd hold_n vbp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=1.45 pd=11.16 ps=0.58
-xpbypass vbpd hold vbp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=2.9 pd=21.16 ps=0.58
+xrfilter vbpr vbpf vss sky130_fd_pr__res_high_po w=0.35 l=5700
+* both ends switched, so in sleep the resistor's own capacitance floats apart from vbp and cannot
+* share the 36 mV step that vbp takes when the array turns off
+xniso vbpd iso vbpr vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=2 ad=0.29 as=0.145 pd=2.58 ps=1.58
+xnisov vbpf iso vbp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.24 as=0.12 pd=2.26 ps=1.42
+* two fingers with vbp on the shared middle diffusion
+xnbypw vbpd wide vbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.29 pd=3.16 ps=2.58
+* opens last; its channel charge is about 1 fC
+* W 0.42 um devices leak about 7 pA more at ff_hot than W 1 um ones, so no switch on vbp is narrower
+xnbypn vbpd narrow vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.29 as=0.145 pd=2.58 ps=1.58
+* p+ diffusions on vbp whose junction leakage to the vdd well cancels that of the three n+ ones
+* (about 8 pA per um of isolation edge at 125 C, either type)
+xpleak vbp vdd vbp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * vbc: cascode replica diode below a resistor drop
 xpctop ctop sleep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -118,10 +162,30 @@ xrctop ctop cdrop vss sky130_fd_pr__res_high_po w=0.69 l=34
 * nine cascode replicas at 20 uA, the array's cascode density
 xmcasc vbc vbc cdrop vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=9 mult=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * four sink fingers, 20 uA; saturated at every corner (headroom bench)
-xmcsink vbc ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xncpark vbc sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcsink vbc nvc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vbc at vdd turns the array's cascodes off in power-down, so vbp itself can stay where it was
+* parked a few ns after sleep begins, once the filter switches have opened
+xppark1 park_n awake vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnpark1 park_n awake vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xppark2 park park_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnpark2 park park_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpcpark vbc park vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* boost copy of the vbc branch, ten times wider
+* vbcd, the same drop and replica at a quarter of the current, for the vbp diode's cascodes
+xpctopd ctopd sleep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrctopd ctopd cdropd vss sky130_fd_pr__res_high_po w=0.69 l=136
+xmcascd vbcd vbcd cdropd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcsinkd vbcd nvc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* vbc sink gate line, from nine unit replicas on vbp
+* vbp is held through sleep, so this line is right as soon as the switch closes; no cascode, so it
+* also conducts while vbc is still at vdd
+xmvrep svrep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 m=9 mult=9 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpvrep svrep sleep nvc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmvdiode nvc nvc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnvpark nvc sleep vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* boost copy of the vbc branch, ten times wider, joined to vbc for the first tens of ns after wake-up
 xpctopb ctopb late_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrctopb0 ctopb cdropb vss sky130_fd_pr__res_high_po w=0.69 l=34
 xrctopb1 ctopb cdropb vss sky130_fd_pr__res_high_po w=0.69 l=34
@@ -134,9 +198,10 @@ xrctopb7 ctopb cdropb vss sky130_fd_pr__res_high_po w=0.69 l=34
 xrctopb8 ctopb cdropb vss sky130_fd_pr__res_high_po w=0.69 l=34
 xrctopb9 ctopb cdropb vss sky130_fd_pr__res_high_po w=0.69 l=34
 xmcascb vbcb vbcb cdropb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=90 mult=90 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcsinkb vbcb ngb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=40 mult=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnvbcsw vbcb boost vbc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpvbcsw vbcb boost_n vbc vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnvbcbpark vbcb late_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* its gate stays on nvc; with the top switch off it pulls vbcb to vss and carries nothing
+xmcsinkb vbcb nvc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=40 mult=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnvcsw vbcb boost vbc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpvcsw vbcb boost_n vbc vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnvcbpark vbcb late_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends pemwake_bias
