@@ -264,3 +264,119 @@ def test_startup_late_known_answer_and_early_output(tmp_path):
 def test_a_later_event_at_the_same_time_replaces_the_first():
     pwl = stimuli.startup_late().pwl("pd")
     assert pwl.startswith("vpd_src pd_src 0 pwl(0.000n {vdd} 2000.000n {vdd} 2000.100n 0")
+
+
+# wake-up with a held vbp
+
+VDD = 1.8
+
+
+def logic(time, rises, falls=None):
+    """A 0/VDD signal that rises at rises and falls at falls, with 0.1 ns edges."""
+    level = np.clip((time - rises) / 0.1e-9, 0, 1)
+    if falls is not None:
+        level = level * (1 - np.clip((time - falls) / 0.1e-9, 0, 1))
+    return VDD * level
+
+
+def mismatch_record(tmp_path, excess, tau, window):
+    wake = stimuli.MISMATCH_SLEEP[1]
+    time = np.unique(np.concatenate((np.linspace(0, stimuli.MISMATCH_STOP, 2001),
+                                     wake + np.linspace(0, 1e-6, 20001))))
+    final = 0.8
+    out = np.where(time < wake, 0.0, final + excess * np.exp(-(time - wake) / tau))
+    out[time < stimuli.MISMATCH_SLEEP[0]] = final
+    pd = logic(time, stimuli.MISMATCH_SLEEP[0], wake)
+    boost = logic(time, wake, wake + window)
+    write(tmp_path / "wakeup_mismatch.dat", ["time", "v(out)", "v(pd)", "v(xdut.xcore.xbias.boost)"],
+          zip(time, out, pd, boost))
+    return final / 255
+
+
+def test_wakeup_mismatch_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    tau, window = 20e-9, 40e-9
+    lsb = mismatch_record(tmp_path, 0.01, tau, window)
+    figures = measure.bench_wakeup_mismatch(tmp_path)
+    assert figures["wakeup_ns"] == pytest.approx(tau * math.log(0.01 / (0.5 * lsb)) * 1e9, abs=0.2)
+    assert figures["landing_error_lsb"] == pytest.approx(0.01 * math.exp(-window / tau) / lsb, rel=1e-2)
+    assert figures["final_v"] == pytest.approx(0.8, rel=1e-6)
+
+
+def test_wakeup_mismatch_needs_the_window_signal(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    mismatch_record(tmp_path, 0.01, 20e-9, 40e-9)
+    data = measure.load(tmp_path / "wakeup_mismatch.dat")
+    write(tmp_path / "wakeup_mismatch.dat", ["time", "v(out)", "v(pd)"],
+          zip(data["time"], data["v(out)"], data["v(pd)"]))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_wakeup_mismatch(tmp_path)
+
+
+def hold_record(tmp_path, taus, held, join_after=1.5e-6, slope=0.0):
+    asleep, wake = stimuli.HOLD_SLEEP
+    time = np.unique(np.concatenate((np.linspace(0, stimuli.HOLD_STOP, 4001),
+                                     asleep + np.linspace(0, 20e-6, 2001),
+                                     wake + np.linspace(-2e-6, 5e-6, 70001))))
+    joined = wake + join_after
+    final = 0.8
+    out = np.where(time < asleep, final, 0.0)
+    out = np.where(time >= wake, final + held * (time < joined), out)
+    vbp = np.where((time >= asleep) & (time < wake), 0.59 + slope * (time - asleep), 0.556)
+    names = ["time", "v(o)", "v(pd)", "v(vbp)", "v(vbc)", "v(xdut.join)"]
+    columns = [time, out, logic(time, asleep, wake), vbp, np.full_like(time, 0.45),
+               logic(time, joined) * (time > wake)]
+    for key, tau, target in zip(["@m.xdut.xmmir.msky130_fd_pr__pfet_01v8[id]",
+                                 "@m.xdut.xmdsink.msky130_fd_pr__nfet_01v8[id]",
+                                 "@m.xdut.xmdiode.msky130_fd_pr__pfet_01v8[id]"], taus, [20e-6, -130e-6, -130e-6]):
+        current = np.where(time < asleep, target, 0.0)
+        current = np.where(time >= wake, target * (1 - np.exp(-np.maximum(time - wake, 0) / tau)), current)
+        names.append(key)
+        columns.append(current)
+    write(tmp_path / "bias_hold.dat", names, zip(*columns))
+    return final / 255
+
+
+@pytest.mark.parametrize("taus", [(100e-9, 60e-9, 40e-9), (40e-9, 60e-9, 100e-9)])
+def test_bias_hold_known_answer_in_either_order(tmp_path, monkeypatch, taus):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    lsb = hold_record(tmp_path, taus, held=0.3 * 0.8 / 255, slope=-0.2)
+    figures = measure.bench_bias_hold(tmp_path)
+    settles = [tau * math.log(1 / stimuli.HOLD_BAND) * 1e9 for tau in taus]
+    assert figures["settle_nref_ns"] == pytest.approx(settles[0], abs=0.5)
+    assert figures["settle_vbpd_ns"] == pytest.approx(settles[2], abs=0.5)
+    assert figures["join_ns"] == pytest.approx(1500, abs=0.5)
+    assert figures["margin_ns"] == pytest.approx(1500 - max(settles), abs=1)
+    assert figures["hold_error_lsb"] == pytest.approx(0.3, rel=1e-3)
+    droop = -0.2 * (stimuli.HOLD_SLEEP[1] - 1e-9 - stimuli.HOLD_SLEEP[0] - 10e-6) * 1e3
+    assert figures["vbp_droop_mv"] == pytest.approx(droop, rel=1e-3)
+    assert lsb > 0
+    assert figures["margin_ns"] < 1500 - min(settles)
+
+
+def test_bias_hold_fails_when_a_branch_is_still_settling_at_the_join(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    hold_record(tmp_path, (100e-9, 600e-9, 40e-9), held=0.0, join_after=1.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_bias_hold(tmp_path)
+
+
+def test_filter_steps_known_answer_and_order():
+    time = np.linspace(0, 10e-6, 100001)
+    lsb = 0.8 / 255
+    joined, wide, narrow = 2e-6, 2.3e-6, 2.6e-6
+    out = 0.8 + 0.2 * lsb * (time < joined) - 0.05 * lsb * (time > wide)
+    prefix = "v(xdut.xcore.xbias."
+    data = {"time": time, "v(out)": out, prefix + "join)": logic(time, joined),
+            prefix + "wide)": logic(time, 0, wide), prefix + "narrow)": logic(time, 0, narrow)}
+    stimuli_read = stimuli.WAKE_RELEASE_READ
+    try:
+        stimuli.WAKE_RELEASE_READ = 1e-6
+        steps = measure.filter_steps(data, VDD, lsb, 1e-6)
+        assert steps["join_step_lsb"] == pytest.approx(0.2, rel=1e-6)
+        assert steps["bypass_step_lsb"] == pytest.approx(0.05, rel=1e-6)
+        data[prefix + "narrow)"] = logic(time, 0, 2.1e-6)
+        with pytest.raises(measure.MeasureError):
+            measure.filter_steps(data, VDD, lsb, 1e-6)
+    finally:
+        stimuli.WAKE_RELEASE_READ = stimuli_read
