@@ -2,10 +2,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/pemwake.toml
 BENCHES := transfer step wakeup linearity noise power powerdown startup startup_late \
-	segments headroom loop hold mux_ron
+	segments headroom loop hold mux_ron bias_hold
+CROSSINGS := ss_cold_low,ss_hot_low,ff_hot_lowv_low,ff_hot_lowv_high,ff_cold_high,sf,fs
+CROSSINGS_FF := ff_hot_lowv_low,ff_hot_lowv_high,ff_cold_high
 JOBS ?= $(shell nproc)
 
-.PHONY: all logic layout tables array stimuli typical unit test clean
+.PHONY: all logic layout tables array stimuli typical unit test crossings clean
 
 all: logic layout typical
 
@@ -45,9 +47,19 @@ typical: logic layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# both configurations run even when the first fails
 test: logic layout unit
-	$(SIGNOFF) run signoff/pemwake_array.toml
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	$(SIGNOFF) run signoff/pemwake_array.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
+
+# each block's shortest benches once at the crossing corners, outside CI; doc/crossings.rst records them
+crossings: logic layout
+	-$(SIGNOFF) sim crossings/pemwake_crossings.toml loop headroom wakeup_mismatch transfer hold mux_ron mux_stress \
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/blocks | tee build/crossings_blocks.log
+	-$(SIGNOFF) sim crossings/pemwake_crossings.toml powerdown \
+		--corner $(CROSSINGS_FF) --samples 0 -j $(JOBS) --out build/crossings/powerdown | tee build/crossings_powerdown.log
 
 clean:
 	rm -rf build spec
