@@ -144,7 +144,10 @@ xcvbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=13 m=10 mult=10 ad=5.8 as=5
 xrfilter vbpr vbpf vss sky130_fd_pr__res_high_po w=0.35 l=5700
 * both ends switched, so in sleep the resistor's own capacitance floats apart from vbp and cannot
 * share the 36 mV step that vbp takes when the array turns off
-xniso vbpd iso vbpr vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=2 ad=0.29 as=0.145 pd=2.58 ps=1.58
+* the vbpd end closes at wake-up, so the resistor follows the restarting chain and meets vbp at
+* the join at vbpd's voltage. left floating until the join, it leaked away from vbp over the sleep
+* and pulled vbp down 0.31 mV at ff_hot when it was joined
+xniso vbpd awake vbpr vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=2 ad=0.29 as=0.145 pd=2.58 ps=1.58
 xnisov vbpf iso vbp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.24 as=0.12 pd=2.26 ps=1.42
 * two fingers with vbp on the shared middle diffusion
 xnbypw vbpd wide vbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.29 pd=3.16 ps=2.58

@@ -99,6 +99,39 @@ Bench reference sink
    pin pulled nref far below its operating point when the pin switch closed, the boost copies
    overshot, and the output was still 5% high when the filter bypass opened.
 
+Wake-up under mismatch, attempt 1
+   The mult = N run above is the first attempt: the small reference and boost mirrors are
+   fast to restart but their landing is off by 10 to 20% of full scale in some samples, and
+   the normal branch then needs about 45 ns a time constant to remove it.
+
+Reference chain too slow to restart when matched
+   At the area that matches to 1% (about 70 µm² a pfet, 130 µm² an nfet pair), nref, ng and
+   their boost copies carry several pF, and 10 µA needs 360 ns or more to move them from the
+   rails, past the 134 ns boost window. A matched chain cannot restart from the rails inside
+   the wake-up budget, so it no longer has to (next note).
+
+Wake-up under mismatch, attempt 2: vbp held through sleep
+   vbp now keeps its operating voltage through power-down. Sleep pulls vbc to vdd, which turns
+   off every cascode of the array, so the unit sources carry no current while their gates stay
+   at vbp. The 5.3 MΩ filter is switched at both ends, the bypass and isolation switches are
+   nfets whose gates sit at vss while both their terminals are at vbp or above, and p+
+   diffusions on vbp cancel the junction leakage of the n+ ones. The vbp boost branches are
+   gone. At wake-up only vbc has to move: a sink line derived from nine unit replicas on the
+   held vbp sets it, and a ten-times boost copy lands it within the first tens of ns. The
+   reference chain (now W 5 µm, L 4.5 µm pfet fingers and W 4 µm, L 5 µm nfet fingers) restarts
+   from pd's fall behind the isolated vbp, and the filter joins vbp to vbpd again only 1.5 µs
+   later, through the bypass, which is then released in two steps. Figures, schematic with the
+   extracted array: wake-up 80.3 ns at tt (wakeup bench, tt); 74.3 to 90.5 ns over 20 samples at
+   tt and 30.6 to 109.5 ns over 20 samples at ss_hot (wakeup_mismatch, ``--samples 20``); vbp
+   droop over a 1 ms sleep 0.021 mV at tt and 0.025 mV at ff_hot, and the chain settles to
+   0.2% 728 ns (tt) and 548 ns (ff_hot) before the join (bias_hold bench).
+
+Held-vbp limit
+   The droop of 0.025 mV a millisecond at ff_hot is 0.05 LSB at full scale, so the held value
+   would stay inside 0.5 LSB for about 10 ms of sleep at the worst leakage, by extrapolation. After a longer sleep the
+   output is off by the droop until the join, 1.4 to 1.5 µs after wake-up, and then settles
+   through the bypass. Only the 1 ms sleep is simulated.
+
 Noise
 -----
 
@@ -204,12 +237,12 @@ Open: residue left on vbp when the filter bypass opens
    eats into the wake-up margin. Smaller or charge-compensated bypass switches would reduce it,
    and are not tried yet.
 
-Open: full scale under mismatch
-   Over the 20 linearity samples at tt, full scale spreads from 0.58 V to 1.04 V around its
-   nominal 0.807 V (linearity bench, tt, 20 samples, schematic). DNL and INL are end-point
-   figures and stay met, and no row bounds full scale under mismatch, but a droop detector's
-   untrimmed threshold moves by the same share. The spread comes from the reference chain in the
-   bias, whose mirror fingers are W 2 µm, L 0.5 µm so that 10 µA charges nref quickly at
-   wake-up. Larger mirrors would slow the reference chain at wake-up, so the fix is a reference
-   chain that is both matched and fast to wake (for example, nref held near its operating point
-   in power-down), and it is not built yet.
+Full scale under mismatch
+   With the first bias, full scale spread from 0.58 V to 1.04 V over the 20 linearity samples at
+   tt, from W 2 µm, L 0.5 µm reference mirrors (attempt 1, schematic). The held vbp lets the
+   reference chain be slow, so its mirrors are now W 5 µm, L 4.5 µm pfet fingers (202 µm² and
+   405 µm²) and W 4 µm, L 5 µm nfet fingers (140 µm² and 920 µm²), and the bench's reference
+   sink is 1920 µm² a side. Over 20 samples at tt full scale spans 0.787 V to 0.814 V, σ/mean
+   0.91% against 1% (attempt 2, ``signoff sim signoff/pemwake.toml linearity --corner tt
+   --samples 20``, schematic with the extracted array). The nfet pair at gm/ID 13 is the largest
+   share by hand estimate, so it is where more area would go if the margin must grow.

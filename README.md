@@ -7,12 +7,14 @@ is steered between a 1.4 kΩ res_high_po output load and a matched dummy load, s
 current does not depend on the code. The output spans 0 to 0.8 V into the detector's 1 pF
 input. A test mode connects the output to an analog pad through a bootstrapped switch.
 
-The wake-up rests on the bias generator. On the falling edge of pd, and at power-on, a boost
-window switches in replicas of the vbp and vbc diode branches at eight to ten times their
-current and the same current density, so the array's gate lines slew at about 1 mA and land on
-their own targets to within the replica matching. The normal branches then settle the residue,
-and a low-pass filter on vbp, bypassed during the window, keeps the reference chain's noise off
-the output.
+The wake-up rests on the bias generator, which holds the array's gate line vbp through sleep.
+In power-down the cascode gate vbc is pulled to vdd, so the array carries no current while vbp
+floats on its 37 pF at its operating voltage. At wake-up only vbc has to move, and a boost copy
+of its branch lands it within tens of nanoseconds. The matched reference chain restarts behind
+the isolated vbp and is joined to it again 1.5 µs later, through a bypass that is released in
+two steps, and a 5.3 MΩ filter then keeps the chain's noise off the output. Every awake period
+longer than the join time refreshes the held value, which droops by 0.025 mV over a 1 ms sleep
+at ff_hot (bias_hold bench).
 
 ## Block diagram
 
