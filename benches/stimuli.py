@@ -116,6 +116,13 @@ HOLD_FINAL = (1.0055e-3, 1.006e-3)
 HOLD_READ = 300e-9
 HOLD_BAND = 0.002
 
+# short bursts: eight 300 ns sleeps, each after 600 ns awake, so vbp is never joined between them
+BURST_START = 3e-6
+BURST_SLEEP = 300e-9
+BURST_AWAKE = 600e-9
+BURST_CYCLES = 8
+BURST_TAIL = 5e-6
+
 POWER_PERIOD = 25e-9
 POWER_CYCLES = 24
 POWER_WINDOW = (12 * POWER_PERIOD, 24 * POWER_PERIOD)
@@ -200,6 +207,15 @@ def bias_hold():
     return schedule
 
 
+def burst_hold():
+    period = BURST_SLEEP + BURST_AWAKE
+    schedule = Schedule("burst_hold", stop=BURST_START + BURST_CYCLES * period + BURST_TAIL)
+    for cycle in range(BURST_CYCLES):
+        schedule.set("pd", BURST_START + cycle * period, 1)
+        schedule.set("pd", BURST_START + cycle * period + BURST_SLEEP, 0)
+    return schedule
+
+
 def power():
     schedule = Schedule("power", stop=POWER_CYCLES * POWER_PERIOD)
     schedule.clock(0.0, POWER_PERIOD, POWER_CYCLES)
@@ -237,7 +253,7 @@ def powerdown():
 
 SCHEDULES = {"transfer": transfer, "linearity": linearity, "step": step, "wakeup": wakeup,
              "wakeup_mismatch": wakeup_mismatch, "power": power,
-             "startup": startup, "startup_late": startup_late, "powerdown": powerdown, "bias_hold": bias_hold}
+             "startup": startup, "startup_late": startup_late, "powerdown": powerdown, "bias_hold": bias_hold, "burst_hold": burst_hold}
 
 
 def main():

@@ -126,6 +126,19 @@ Wake-up under mismatch, attempt 2: vbp held through sleep
    droop over a 1 ms sleep 0.021 mV at tt and 0.025 mV at ff_hot, and the chain settles to
    0.2% 728 ns (tt) and 548 ns (ff_hot) before the join (bias_hold bench).
 
+Kick at the join after a long sleep
+   The wakeup bench at ff_hot woke in 1452 ns on its last wake: a 1 ms sleep, then a 50 ns and
+   a 300 ns sleep, each after 600 ns awake, so vbp was not joined in between. At the join vbp
+   fell 0.31 mV and out rose 0.65 LSB above its final value for about 25 ns (wakeup bench,
+   ff_hot, schematic with the extracted array). Both ends of the filter resistor had floated
+   from the first sleep to the join, its own capacitance had leaked away from vbp, and joining
+   it shared that charge with vbp. Half-width charge dummies on the three switches, tried
+   first, did not touch this and raised the held droop to 0.52 mV over 1 ms at ff_hot through
+   their own diffusions, so they were removed. The resistor's vbpd end now closes at wake-up,
+   and the resistor follows the restarting chain, so it meets vbp at vbpd's voltage. The same
+   bench then gave 87.8 ns at ff_hot and 80.4 ns at tt, and the droop was back at 0.025 mV
+   (bias_hold, ff_hot). The bypass step rose from 0.059 to 0.095 LSB at ff_hot (limit 0.1).
+
 Held-vbp limit
    The droop of 0.025 mV a millisecond at ff_hot is 0.05 LSB at full scale, so the held value
    would stay inside 0.5 LSB for about 10 ms of sleep at the worst leakage, by extrapolation. After a longer sleep the
