@@ -20,13 +20,10 @@ LOOPS = {
     "reference_diode": (["xmref"], "nref"),
     "sink_diode": (["xmsink"], "ng"),
     "vbc_diode": (["xmcasc"], "vbc"),
+    "vbcd_diode": (["xmcascd"], "vbcd"),
+    "vbc_reference": (["xmvdiode"], "nvc"),
 }
-BOOST_LOOPS = {
-    "reference_diode": (["xmref"], "nref"),
-    "vbp_diode": (["xmdiode", "xmboost"], "vbpd"),
-    "sink_diode": (["xmsink", "xmsinkb"], "ng"),
-    "vbc_diode": (["xmcasc", "xmcascb"], "vbc"),
-}
+BOOST_LOOPS = dict(LOOPS, vbc_diode=(["xmcasc", "xmcascb"], "vbc"))
 
 BENCH = """* bench around {name}
 vvdd vdd 0 {vdd}
@@ -34,11 +31,11 @@ vvss vss 0 0
 vref vref 0 {vdd}
 vpd pd 0 0
 ireference vref nsource 10u
-xdiode nsource nsource vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmirror iref nsource vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode nsource nsource vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror iref nsource vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdut vdd vss iref pd vbp vbc probe_a probe_b {name}
-xsource s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 m=255 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcascode o vbc s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=255 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 m=255 mult=255 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode o vbc s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=255 mult=255 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload o vss vss sky130_fd_pr__res_high_po w=5.73 l=30
 vprobe probe_a probe_b dc 0 ac 1
 iprobe 0 probe_b dc 0 ac 0
@@ -83,8 +80,8 @@ def broken_copy(text, name, devices, driver, boost):
         if fields[0] in devices:
             fields[2] = "probe_b"
             moved += 1
-        elif boost and fields[0] in ("xnt1", "xnt2"):
-            # both timers held in reset with the cell awake: the window state
+        elif boost and fields[0] == "xnt1":
+            # the vbc boost timer held in reset with the cell awake: the window state
             fields[2] = "vdd"
         lines[index] = " ".join(fields)
     if moved != len(devices):
@@ -117,7 +114,8 @@ def main():
             if run.returncode != 0 or not found:
                 sys.stdout.write(run.stdout[-2000:] + run.stderr[-2000:])
                 raise SystemExit(f"loop: {name} failed")
-            margins[name] = float(found.group(1))
+            # cph unwraps the phase from 1 kHz, so a loop can come out a whole turn away
+            margins[name] = (float(found.group(1)) + 180.0) % 360.0 - 180.0
             print(f"pm_{name}_deg = {margins[name]:.2f}")
     print(f"phase_margin_deg = {min(margins.values()):.2f}")
 

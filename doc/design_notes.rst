@@ -80,6 +80,71 @@ Full scale 3% low
    modulation. The vbp sink has 27 fingers instead of 26, and the boost sink 216 instead of
    208 to keep the 8:1 density.
 
+Mirror copies simulated with one finger's mismatch
+   Every mirror, replica and boost copy in the bias was written as m = N alone, so each copy
+   drew one finger's mismatch for all N fingers. With mult = N added to each of them, 6
+   mismatch samples of the wakeup bench at tt gave wake-up from 125 to 249 ns (3 of them over
+   200 ns) and a final full-scale output from 0.678 to 0.859 V, σ 0.067 V or 8.3% (``signoff
+   sim signoff/pemwake.toml wakeup --corner tt --samples 6``, schematic, with the W 4 µm,
+   L 2 µm reference sink of the benches). The spread is in the circuit and not only in its
+   simulation: the reference mirrors are W 2 µm, L 0.5 µm fingers.
+
+Bench reference sink
+   The benches' reference sink, which stands for the chip's reference, was a W 4 µm, L 2 µm
+   nfet pair whose own mismatch (about 2% of iref over 16 samples) landed in full scale. It is
+   now W 4 µm, L 20 µm with m = 24 and mult = 24 on each side (0.18% expected). A sink with
+   3200 µm² a side (0.1%) charged its own gate too slowly for the start-up benches: 10 µA
+   left it 0.56% low 1 µs after the supply ramp. With the larger sink on the old bias, the
+   wakeup bench at tt (no mismatch) no longer settled: the sink's drain capacitance at the iref
+   pin pulled nref far below its operating point when the pin switch closed, the boost copies
+   overshot, and the output was still 5% high when the filter bypass opened.
+
+Wake-up under mismatch, attempt 1
+   The mult = N run above is the first attempt: the small reference and boost mirrors are
+   fast to restart but their landing is off by 10 to 20% of full scale in some samples, and
+   the normal branch then needs about 45 ns a time constant to remove it.
+
+Reference chain too slow to restart when matched
+   At the area that matches to 1% (about 70 µm² a pfet, 130 µm² an nfet pair), nref, ng and
+   their boost copies carry several pF, and 10 µA needs 360 ns or more to move them from the
+   rails, past the 134 ns boost window. A matched chain cannot restart from the rails inside
+   the wake-up budget, so it no longer has to (next note).
+
+Wake-up under mismatch, attempt 2: vbp held through sleep
+   vbp now keeps its operating voltage through power-down. Sleep pulls vbc to vdd, which turns
+   off every cascode of the array, so the unit sources carry no current while their gates stay
+   at vbp. The 5.3 MΩ filter is switched at both ends, the bypass and isolation switches are
+   nfets whose gates sit at vss while both their terminals are at vbp or above, and p+
+   diffusions on vbp cancel the junction leakage of the n+ ones. The vbp boost branches are
+   gone. At wake-up only vbc has to move: a sink line derived from nine unit replicas on the
+   held vbp sets it, and a ten-times boost copy lands it within the first tens of ns. The
+   reference chain (now W 5 µm, L 4.5 µm pfet fingers and W 4 µm, L 5 µm nfet fingers) restarts
+   from pd's fall behind the isolated vbp, and the filter joins vbp to vbpd again only 1.5 µs
+   later, through the bypass, which is then released in two steps. Figures, schematic with the
+   extracted array: wake-up 80.3 ns at tt (wakeup bench, tt); 74.3 to 90.5 ns over 20 samples at
+   tt and 30.6 to 109.5 ns over 20 samples at ss_hot (wakeup_mismatch, ``--samples 20``); vbp
+   droop over a 1 ms sleep 0.021 mV at tt and 0.025 mV at ff_hot, and the chain settles to
+   0.2% 728 ns (tt) and 548 ns (ff_hot) before the join (bias_hold bench).
+
+Kick at the join after a long sleep
+   The wakeup bench at ff_hot woke in 1452 ns on its last wake: a 1 ms sleep, then a 50 ns and
+   a 300 ns sleep, each after 600 ns awake, so vbp was not joined in between. At the join vbp
+   fell 0.31 mV and out rose 0.65 LSB above its final value for about 25 ns (wakeup bench,
+   ff_hot, schematic with the extracted array). Both ends of the filter resistor had floated
+   from the first sleep to the join, its own capacitance had leaked away from vbp, and joining
+   it shared that charge with vbp. Half-width charge dummies on the three switches, tried
+   first, did not touch this and raised the held droop to 0.52 mV over 1 ms at ff_hot through
+   their own diffusions, so they were removed. The resistor's vbpd end now closes at wake-up,
+   and the resistor follows the restarting chain, so it meets vbp at vbpd's voltage. The same
+   bench then gave 87.8 ns at ff_hot and 80.4 ns at tt, and the droop was back at 0.025 mV
+   (bias_hold, ff_hot). The bypass step rose from 0.059 to 0.095 LSB at ff_hot (limit 0.1).
+
+Held-vbp limit
+   The droop of 0.025 mV a millisecond at ff_hot is 0.05 LSB at full scale, so the held value
+   would stay inside 0.5 LSB for about 10 ms of sleep at the worst leakage, by extrapolation. After a longer sleep the
+   output is off by the droop until the join, 1.4 to 1.5 µs after wake-up, and then settles
+   through the bypass. Only the 1 ms sleep is simulated.
+
 Noise
 -----
 
@@ -368,12 +433,12 @@ Open: residue left on vbp when the filter bypass opens
    eats into the wake-up margin. Smaller or charge-compensated bypass switches would reduce it,
    and are not tried yet.
 
-Open: full scale under mismatch
-   Over the 20 linearity samples at tt, full scale spreads from 0.58 V to 1.04 V around its
-   nominal 0.807 V (linearity bench, tt, 20 samples, schematic). DNL and INL are end-point
-   figures and stay met, and no row bounds full scale under mismatch, but a droop detector's
-   untrimmed threshold moves by the same share. The spread comes from the reference chain in the
-   bias, whose mirror fingers are W 2 µm, L 0.5 µm so that 10 µA charges nref quickly at
-   wake-up. Larger mirrors would slow the reference chain at wake-up, so the fix is a reference
-   chain that is both matched and fast to wake (for example, nref held near its operating point
-   in power-down), and it is not built yet.
+Full scale under mismatch
+   With the first bias, full scale spread from 0.58 V to 1.04 V over the 20 linearity samples at
+   tt, from W 2 µm, L 0.5 µm reference mirrors (attempt 1, schematic). The held vbp lets the
+   reference chain be slow, so its mirrors are now W 5 µm, L 4.5 µm pfet fingers (202 µm² and
+   405 µm²) and W 4 µm, L 5 µm nfet fingers (140 µm² and 920 µm²), and the bench's reference
+   sink is 1920 µm² a side. Over 20 samples at tt full scale spans 0.787 V to 0.814 V, σ/mean
+   0.91% against 1% (attempt 2, ``signoff sim signoff/pemwake.toml linearity --corner tt
+   --samples 20``, schematic with the extracted array). The nfet pair at gm/ID 13 is the largest
+   share by hand estimate, so it is where more area would go if the margin must grow.
