@@ -147,48 +147,97 @@ runs and R3.4 to R3.8 from the reading.
      - Wake-up under mismatch: the boost landed vbp 10 to 20% of full scale away from the
        normal branch's target, and 4 of 6 samples at tt woke in more than 200 ns. Every
        m = N copy in the bias was simulated with one finger's mismatch.
-     - Every m = N copy carries mult = N (done). Matching the boost landing to the normal
-       branch is *not built yet*.
+     - Every m = N copy carries mult = N. vbp is held through sleep, with the array's
+       cascodes off, so no boost lands vbp at all; only vbc is boosted.
      - ``wakeup_mismatch`` rows, 20 samples at tt and 20 at ss_hot.
    * - R3.2
      - high
      - Full scale spread from 0.58 to 1.04 V over the 20 linearity samples, from the small
        reference mirrors.
-     - Reference chain matched in strong inversion with real gate area (*not built yet*).
+     - Reference chain matched with real gate area (202 and 405 µm² pfets, 140 and 920 µm²
+       nfets); it restarts behind the held vbp, so its size no longer costs wake-up time.
      - ``full_scale_spread`` row (linearity, 20 samples at tt, sigma/mean at most 1%).
    * - R3.3
      - medium
      - Opening the vbp filter bypass moved out by +0.3 to +0.4 LSB after it had settled.
-     - The bypass is to be released in two steps, a narrow switch holding vbp to vbpd after
-       the wide one has opened (*not built yet*).
+     - The bypass is released in two steps, a narrow switch holding vbp to vbpd after the
+       wide one has opened.
      - ``bypass_step`` row at every corner, read from the wakeup bench.
    * - R3.4
      - high
      - A matched reference chain restarted from the rails cannot settle inside the boost
        window.
-     - The reference nodes are to be held near their operating voltage through sleep (*not
-       built yet*).
+     - vbp itself is held through sleep, and the chain restarts behind it and is joined
+       1.4 to 1.9 µs after wake-up, once it has settled.
      - ``bias_hold`` bench at tt and ff_hot after a 1 ms sleep.
    * - R3.5
      - high
      - Sinks at gm/ID 5 fall out of saturation at vbpd and vbc at ss_cold.
-     - Every sink at vbpd, vbc or the iref pin is to keep V_DSAT at most 0.15 V (*not built
-       yet*).
+     - The sinks at vbpd and vbc are W 4 µm, L 5 µm fingers at 3.6 µA a square, V_DSAT
+       0.13 V at ss_cold.
      - ``headroom`` row at every corner.
    * - R3.6
      - high
      - The landing-error budget did not close at ss_hot: 66 ns after a 134 ns window leave
        room for 2.2 LSB.
-     - See R3.1 (*not built yet*).
+     - The held vbp removes the landing error of vbp, and the vbc boost lands within tens
+       of ns.
      - ``wakeup_mismatch`` at ss_hot, with the landing error at the window's end printed.
    * - R3.7
      - medium
      - The pass switch's gate lags a 0.72 V fall of out, so a mux device sees about 2.2 V. The
        mux was an nfet switch where a transmission gate is specified.
-     - A pfet half in parallel, and the pump's lift limited (*not built yet*).
+     - A pfet half in parallel, the pump's lift limited by divider capacitors to out, and
+       RC delays in the ring and the non-overlap generator in place of long-channel
+       inverters. The row is still missed at ff_hot, where the supply is itself 1.98 V
+       (``signoff/pending``).
      - ``mux_stress`` and ``mux_ron`` rows at every corner.
    * - R3.8
      - medium
      - A 100 µs dwell in the macro's testmode deck runs past the 10 minute cap.
-     - The dwell runs on pemwake_mux alone (*not built yet*).
+     - The dwell runs on pemwake_mux alone.
      - ``mux_dwell`` row at every corner.
+
+Review of the held vbp
+----------------------
+
+Holding vbp through sleep changed the architecture, so the bias netlist was read again case by
+case, with the sleep and wake sequences a duty-cycled core produces.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - H.1
+     - high
+     - An awake period shorter than the join time never joins vbp, so the held value is not
+       refreshed, and each such sleep and wake leaves a small net charge on vbp: 0.025 LSB a
+       cycle at tt and 0.006 LSB at ff_hot (burst_hold bench, schematic).
+     - None in this stage. Eight such cycles stay inside the band, and the datasheet is to
+       state that an awake period longer than the join time is needed about every 20 cycles.
+     - ``burst_hold`` row at every corner (eight cycles).
+   * - H.2
+     - high
+     - After a long sleep the filter resistor, floating at both ends, had leaked away from
+       vbp and pulled it 0.31 mV at the join (0.65 LSB at ff_hot, wake-up 1452 ns).
+     - The resistor's vbpd end closes at wake-up, so it meets vbp at vbpd's voltage.
+     - ``wakeup`` bench, whose last wake follows three sleeps without a join.
+   * - H.3
+     - medium
+     - A sleep much longer than 1 ms droops the held value. The droop is 0.025 mV over 1 ms at
+       ff_hot, which by extrapolation reaches 0.5 LSB after about 10 ms.
+     - None. Only the 1 ms sleep is simulated, and the datasheet is to give the figure.
+     - ``bias_hold`` at tt and ff_hot.
+   * - H.4
+     - medium
+     - At power-on vbp holds nothing worth keeping, and a first awake period shorter than
+       the join would leave it isolated at a wrong value.
+     - A latch set while the supply is not ready keeps the bypass closed until the wide
+       switch first opens.
+     - ``startup`` and ``startup_late`` rows at every corner.
+
