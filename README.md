@@ -88,18 +88,21 @@ SIGNOFF OPEN.
 
 ## Use
 
-The sign-off tool `signoff` is needed, with ngspice 45, Yosys and the sky130A kit under
-`$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. Rows and
+The sign-off tool `signoff` is needed, with ngspice 45, Yosys, Magic, netgen, KLayout, the
+gdstk Python package and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. Rows and
 parts that are not met or not built yet are listed in `signoff/pending`.
 
 ```
 make         # logic netlist, then every bench once at the typical corner
-make test    # unit tests, then signoff run signoff/pemwake.toml at every corner
+make test    # unit tests, then signoff run on signoff/pemwake_array.toml and signoff/pemwake.toml
 ```
 
 Other targets: `make tables` rebuilds the gm/ID and delay tables in `build/tables`, `make array`
 retypes `circuit/pemwake_array.spice`, and `make stimuli` rewrites the bench stimuli in
-`benches/stim`.
+`benches/stim`. `make layout` draws the array into `build/pemwake_array.gds`, and
+`make doc/pemwake_array.png` renders it. `make crossings` runs each block's shortest benches
+once at the crossing corners of `crossings/pemwake_crossings.toml`, outside CI, and
+`doc/crossings.rst` records the figures.
 
 ## Layout of the repository
 
@@ -111,5 +114,7 @@ retypes `circuit/pemwake_array.spice`, and `make stimuli` rewrites the bench sti
 | sizing | gm/ID tables from ngspice sweeps of the kit devices, and their lookup |
 | benches | ngspice decks, their stimuli and the measurement script |
 | signoff | the locked limits, the configuration and the pending list |
-| doc | design notes and the design review table |
+| layout | the gdstk script of the array and its picture's renderer |
+| crossings | the configuration of the crossing corners |
+| doc | design notes, the design review table and the crossings record |
 | tests | unit tests, their cases and the planted faults |
