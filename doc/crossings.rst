@@ -4,7 +4,7 @@ Crossings
 The four sign-off corners pair slow devices with high resistors at low supply and fast devices
 with low resistors at high supply. The crossings below take the other pairings that the
 specification's ranges allow, and each block's shortest benches run there once, outside CI.
-Every figure comes from one ``make crossings`` run of commit 57eda5e (``signoff sim
+Every figure comes from one ``make crossings`` run of commit 9cf7254 (``signoff sim
 crossings/pemwake_crossings.toml ... --samples 0``), on the schematic of every block but the
 array, which is the extracted layout. No mismatch is applied.
 
