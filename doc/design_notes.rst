@@ -417,21 +417,23 @@ Test mux results
    mux_ron.idd_off_ua (µA)         0.00004   0.00003   0.00035   0.00056
    ==============================  ========  ========  ========  ========  ========
 
-   With the RC ring the macro's power-down current is 1.27 µA at ff_hot (powerdown bench,
-   ff_hot, schematic), against 5 µA.
+   With the RC ring the macro's power-down current is 1.27 µA at ff_hot with the first bias,
+   and 2.53 µA with the held-vbp bias (powerdown bench, ff_hot, schematic), against 5 µA.
 
 Sign-off run time
    The whole CI run on a clean clone took 25.8 minutes on 8 cores. The 20 linearity samples take
    131 CPU-minutes of it, 430 s for the longest, and no run comes near the 10 minute cap
    (``scripts/run_times.py`` prints each bench's runs after the sign-off).
 
-Open: residue left on vbp when the filter bypass opens
-   The start-up rows read 0.38 LSB at ss_cold, against 0.5 LSB (startup and startup_late benches,
-   ss_cold, schematic). At the read point vbp sits 155 µV from vbpd, the charge that the bypass
-   switches leave on vbp as they open, and it decays only with the filter's 0.2 ms time constant.
-   At gm/ID 9 this is 0.14% of the unit current, or 0.36 LSB at full scale. The same residue
-   eats into the wake-up margin. Smaller or charge-compensated bypass switches would reduce it,
-   and are not tried yet.
+Residue left on vbp when the filter bypass opens
+   With the first bias the start-up rows read 0.38 LSB at ss_cold against 0.5 LSB (startup and
+   startup_late benches, ss_cold, schematic): the bypass switches left 155 µV on vbp as they
+   opened, and it decayed only with the filter's 0.2 ms time constant. The bypass is now
+   released in two steps, a W 2 µm switch first and a W 1 µm one about 300 ns later, and every
+   switch on vbp is an nfet. The step left on out 20 µs after the narrow switch opens is
+   0.047 LSB at tt, 0.047 LSB at ss_cold, 0.050 LSB at ss_hot and 0.095 LSB at ff_hot, against
+   0.1 LSB, and start-up reads 0.013 LSB and start-up with a late pd 0.078 LSB at ss_cold
+   (wakeup, startup and startup_late benches, schematic with the extracted array).
 
 Full scale under mismatch
    With the first bias, full scale spread from 0.58 V to 1.04 V over the 20 linearity samples at
