@@ -394,6 +394,7 @@ Open: mux device voltage at ff_hot
    An RC between the phase NANDs and the plate drivers would lower the plate kick, but every
    gate output that drives a gate directly kicks in the same way, and out and the pfet well at
    vdd set a floor near 2.0 V at ff_hot. In use the tester steps one LSB at a time.
+   The ff -40 C 1.98 V crossing gives 2.043 V in the same way (doc/crossings.rst).
 
 Mux dwell ripple
    After the 100 µs pause, pad reads within 0.012 LSB of out at tt. Out ripples 21.6 mV peak to
