@@ -90,11 +90,16 @@ xnstale2 stale fresh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.1
 
 * filter switch gates
 * iso = fresh or join; wide = fresh or (join and run3); narrow = fresh or (join and run4)
+* each gate rises through about 300 kohm into 200 fF and falls at once. closing all three at the
+* join in a nanosecond lifted vbp 0.28 mV at ss_cold, 0.52 LSB at out; over the slow rise the vbp
+* diode takes the gate charge as it comes
 xpison1 iso_nm fresh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpison2 iso_n join iso_nm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnison1 iso_n fresh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xnison2 iso_n join vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xpisobuf iso iso_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpisobuf iso_r iso_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xriso iso_r iso vss sky130_fd_pr__res_high_po w=0.35 l=330
+xciso iso vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xnisobuf iso iso_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xpwiden1 wide_nm fresh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpwiden2 wide_n join wide_nm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -102,7 +107,9 @@ xpwiden3 wide_n run3 wide_nm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.
 xnwiden1 wide_n fresh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xnwiden2 wide_n join wide_ns vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnwiden3 wide_ns run3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpwide wide wide_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpwide wide_r wide_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrwide wide_r wide vss sky130_fd_pr__res_high_po w=0.35 l=330
+xcwide wide vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xnwide wide wide_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xpnarrown1 narrow_nm fresh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpnarrown2 narrow_n join narrow_nm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -110,7 +117,9 @@ xpnarrown3 narrow_n run4 narrow_nm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58
 xnnarrown1 narrow_n fresh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xnnarrown2 narrow_n join narrow_ns vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnnarrown3 narrow_ns run4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpnarrow narrow narrow_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpnarrow narrow_r narrow_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrnarrow narrow_r narrow vss sky130_fd_pr__res_high_po w=0.35 l=330
+xcnarrow narrow vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xnnarrow narrow narrow_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * reference input, 10 uA at gm/ID 10 (V_SG 1.32 V at ss_cold leaves the iref pin near 0.3 V)

@@ -139,6 +139,29 @@ Kick at the join after a long sleep
    bench then gave 87.8 ns at ff_hot and 80.4 ns at tt, and the droop was back at 0.025 mV
    (bias_hold, ff_hot). The bypass step rose from 0.059 to 0.095 LSB at ff_hot (limit 0.1).
 
+Kick of the switch gates at the join
+   With the resistor fixed, the first whole CI run (commit 57eda5e) still gave 1444 ns at ss_cold
+   on the wakeup bench's last wake: the iso, wide and narrow gates rose in about a nanosecond at
+   the join, their overlap charge lifted vbp 0.28 mV (vbp sits at 0.29 V there, so the switches
+   have their largest overdrive), and out dipped 0.52 LSB below its final value for about 5 ns.
+   Each gate now rises through about 300 kΩ into 200 fF and falls at once, so the vbp diode takes
+   the gate charge as it comes. Wake-up is then 33.4 ns at ss_cold, 81.1 ns at tt, 107.2 ns at
+   ss_hot and 89.1 ns at ff_hot, and the bypass step 0.061 to 0.071 LSB (wakeup bench, each
+   corner, schematic with the extracted array).
+
+Open: held value over short bursts (attempt 1)
+   The burst_hold bench sleeps eight times for 300 ns after 600 ns awake, so vbp is never joined
+   between the sleeps. The held output then moves 0.025 LSB a cycle at tt, 0.0055 at ff_hot,
+   0.080 at ss_cold and 0.089 at ss_hot, and ends 0.75 LSB off at ss_hot and 0.63 LSB off at
+   ss_cold against 0.5 (burst_hold bench, schematic). vbp keeps its value through each sleep
+   and steps about 40 mV when the array turns off and back, and it is this round trip that
+   leaves 50 to 100 µV behind at the slow corners. The loss depends on the integration method:
+   the bias alone at ss_hot loses 87 to 103 µV a cycle with the trapezoidal rule and 51 µV with
+   gear (a scratch deck of the same cycles, not committed), so part of it may be the simulator's
+   charge error on the nonlinear gate capacitance of the 255 sources. No fix is built. A refresh
+   that does not wait for the restarting reference chain, or a reference chain that is held as
+   well, would remove it.
+
 Held-vbp limit
    The droop of 0.025 mV a millisecond at ff_hot is 0.05 LSB at full scale, so the held value
    would stay inside 0.5 LSB for about 10 ms of sleep at the worst leakage, by extrapolation. After a longer sleep the
