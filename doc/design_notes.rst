@@ -445,9 +445,14 @@ Test mux results
    and 2.53 µA with the held-vbp bias (powerdown bench, ff_hot, schematic), against 5 µA.
 
 Sign-off run time
-   The whole CI run on a clean clone took 25.8 minutes on 8 cores. The 20 linearity samples take
-   131 CPU-minutes of it, 430 s for the longest, and no run comes near the 10 minute cap
-   (``scripts/run_times.py`` prints each bench's runs after the sign-off).
+   The whole CI run on a clean clone of commit 57eda5e took 48 minutes on 8 cores (366
+   CPU-minutes), past the 30 minute aim. The 20 linearity samples take 191 CPU-minutes of it,
+   627 s for the longest, which is over the 10 minute mark that ``scripts/run_times.py`` flags.
+   Each sample simulates the extracted array, whose 69 dummy cells keep 138 transistors, and the
+   held-vbp bias, and runs about twice as long as on the schematic without them. The 40
+   wakeup_mismatch samples take 53 CPU-minutes, and startup, startup_late, transfer, wakeup and
+   mux_stress about 18 CPU-minutes each. A shorter linearity deck (fewer codes per run, with the
+   rest from the model) is the way back to 30 minutes, and is not built.
 
 Residue left on vbp when the filter bypass opens
    With the first bias the start-up rows read 0.38 LSB at ss_cold against 0.5 LSB (startup and

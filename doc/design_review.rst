@@ -217,9 +217,11 @@ case, with the sleep and wake sequences a duty-cycled core produces.
      - high
      - An awake period shorter than the join time never joins vbp, so the held value is not
        refreshed, and each such sleep and wake leaves a small net charge on vbp: 0.025 LSB a
-       cycle at tt and 0.006 LSB at ff_hot (burst_hold bench, schematic).
-     - None in this stage. Eight such cycles stay inside the band, and the datasheet is to
-       state that an awake period longer than the join time is needed about every 20 cycles.
+       cycle at tt, 0.006 at ff_hot and 0.08 to 0.09 at ss_cold and ss_hot (burst_hold bench,
+       schematic).
+     - None built. Eight such cycles end 0.75 LSB off at ss_hot and 0.63 LSB off at ss_cold,
+       so the row is open in ``signoff/pending``. A refresh that does not wait for the
+       restarting reference chain would remove it.
      - ``burst_hold`` row at every corner (eight cycles).
    * - H.2
      - high
