@@ -44,47 +44,57 @@ at ff_hot (bias_hold bench).
 
 ## Results
 
-All figures below come from the schematic (estimated wire loads, no extracted layout), from
-one `signoff run signoff/pemwake.toml` of the committed design on a clean clone, as `.ci/run`
-runs it, at the corners tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V), ss_hot (125 C, 1.62 V) and
-ff_hot (125 C, 1.98 V), with resistor and capacitor corners as in `signoff/pemwake.limits.toml`.
+Every figure below comes from one `.ci/run` of commit e43a934 on a clean clone (41 minutes on
+8 cores, verdict SIGNOFF OPEN), at the corners tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V), ss_hot
+(125 C, 1.62 V) and ff_hot (125 C, 1.98 V), with resistor and capacitor corners as in
+`signoff/pemwake.limits.toml`. The array is its extracted layout (C-only extraction of
+`layout/pemwake_array.py`), and every other block is its schematic with estimated wire loads.
 "Worst" is the worst corner or sample.
 
 | Row | Limit | Worst | Where | Best |
 |---|---|---|---|---|
-| Wake-up to 0.5 LSB at code 255 | ≤ 200 ns | 176.3 ns | ss_hot | 131.8 ns |
-| Full-scale step settling to 0.5 LSB | ≤ 25 ns | 21.6 ns | ss_hot | 11.5 ns |
-| DNL, 20 mismatch samples | ≤ 0.5 LSB | 0.24 LSB | tt | 0.10 LSB |
-| End-point INL, 20 mismatch samples | ≤ 1.0 LSB | 0.43 LSB | tt | 0.12 LSB |
-| Mid-scale noise, 1 kHz to 1 GHz | ≤ 200 µV | 179.1 µV | tt, 125 C | 167.3 µV (27 C) |
-| Active power, 40 MHz, codes 0 and 255 | ≤ 2.0 mW | 1.46 mW | tt | |
-| Power-down current | ≤ 5 µA | 1.29 µA | ff_hot | |
-| Full scale | 0.76 to 0.84 V | 0.807 V | tt | |
-| Transfer error, every thermometer carry | ≤ 0.5 LSB | 0.075 LSB | ss_hot | 0.022 LSB |
-| Phase margin of the bias loops | ≥ 60° | 70.8° | tt | 71.9° |
-| Start-up error 1 µs after the supply ramp | ≤ 0.5 LSB | 0.38 LSB | ss_cold | 0.008 LSB |
+| Wake-up to 0.5 LSB at code 255 | ≤ 200 ns | 107.2 ns | ss_hot | 33.4 ns (ss_cold) |
+| Full-scale step settling to 0.5 LSB | ≤ 25 ns | 23.0 ns | ss_hot | 12.3 ns |
+| DNL, 20 mismatch samples | ≤ 0.5 LSB | 0.40 LSB | tt | 0.13 LSB |
+| End-point INL, 20 mismatch samples | ≤ 1.0 LSB | 0.38 LSB | tt | 0.16 LSB |
+| Mid-scale noise, 1 kHz to 1 GHz | ≤ 200 µV | 141.9 µV | tt, 125 C | 128.1 µV (27 C) |
+| Active power, 40 MHz, codes 0 and 255 | ≤ 2.0 mW | 1.61 mW | tt | |
+| Power-down current | ≤ 5 µA | 2.53 µA | ff_hot | |
+| Full scale | 0.76 to 0.84 V | 0.802 V | tt | |
+| Transfer error, every thermometer carry | ≤ 0.5 LSB | 0.103 LSB | ss_hot | 0.029 LSB |
+| Phase margin of the bias loops | ≥ 60° | 68.0° | ff_hot | 70.7° |
+| Start-up error 1 µs after the supply ramp | ≤ 0.5 LSB | 0.21 LSB | ss_hot | 0.013 LSB |
 | Test mode step error | ≤ 0.5 LSB | not built | | |
-| Stretch: wake-up | ≤ 100 ns | 176.3 ns, missed | ss_hot | 131.8 ns |
-| Stretch: DNL | ≤ 0.3 LSB | 0.24 LSB, met | tt | |
+| Stretch: wake-up | ≤ 100 ns | 107.2 ns, missed | ss_hot | 33.4 ns |
+| Stretch: DNL | ≤ 0.3 LSB | 0.40 LSB, missed | tt | |
 
-Rows of the project's own, from the design review, in the same run:
+Rows of the project's own, in the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Saturation margin of source, cascode and bias sinks | ≥ 50 mV | 70.9 mV | ss_cold |
-| Start-up error 1 µs after pd is released late | ≤ 0.5 LSB | 0.38 LSB | ss_cold |
-| Static error with each segment added in turn | ≤ 0.5 LSB | 0.043 LSB | ff_hot |
+| Wake-up after a 10 µs sleep, 20 mismatch samples at tt | ≤ 200 ns | 93.3 ns | tt |
+| The same, 20 mismatch samples at ss_hot | ≤ 200 ns | 110.0 ns | ss_hot |
+| Full scale under mismatch, σ/mean of 20 samples | ≤ 1% | 0.91% | tt |
+| Step on out when the vbp filter bypass is released | ≤ 0.1 LSB | 0.071 LSB | ff_hot |
+| Reference chain settled before the join, after a 1 ms sleep | ≥ 0 ns | 521 ns | ff_hot |
+| Held output after eight short sleeps without a join | ≤ 0.5 LSB | 0.75 LSB, missed | ss_hot |
+| Saturation margin of source, cascode and bias sinks | ≥ 50 mV | 50.2 mV | ss_cold |
+| Start-up error 1 µs after pd is released late | ≤ 0.5 LSB | 0.49 LSB | ss_hot |
+| Static error with each segment added in turn | ≤ 0.5 LSB | 0.042 LSB | ss_hot |
 | Driver latch hold margin | ≥ 100 ps | 270 ps | ff_hot |
 | Clock edge to steering-pair crossing | ≤ 1.5 ns | 0.59 ns | ss_cold |
 | Test mux on-resistance, 0 to 1 V | ≤ 1 kΩ | 434 Ω | ss_hot |
+| Largest voltage across a test mux device, 0 to 255 and back | ≤ 1.98 V | 2.034 V, missed | ff_hot |
+| Pad against out after a 100 µs pause with no clock | ≤ 0.5 LSB | 0.031 LSB | ff_hot |
 
-No row bounds full scale under mismatch. In the same run it spread from 0.58 V to 1.04 V over the
-20 linearity samples, because the bias's reference mirrors are small, and `doc/design_notes.rst`
-records it as open.
+The array configuration (`signoff run signoff/pemwake_array.toml`) passed in the same run:
+Magic and KLayout DRC clean, netgen LVS matched, segment capacitance within the schematic's
+device capacitance plus 0.3 pF at tt, ss_hot and ff_hot, and the layout fault caught.
+`doc/crossings.rst` records the crossing corners, run once outside CI.
 
-The sequencer, the model, the logic's OpenROAD flow, the array layout and the datasheet are not
-built yet, so their rows are open; `signoff/pending` lists them. The run's verdict is
-SIGNOFF OPEN.
+The two missed project rows, the sequencer, the model, the logic's OpenROAD flow and the
+datasheet are open; `signoff/pending` lists them. The start-up row with a late pd and the
+saturation margin have little room at ss_hot and ss_cold.
 
 ## Use
 
