@@ -162,6 +162,11 @@ Open: held value over short bursts (attempt 1)
    that does not wait for the restarting reference chain, or a reference chain that is held as
    well, would remove it.
 
+Little room in the late start-up at ss_hot
+   The CI run of e43a934 read 0.49 LSB at ss_hot for start-up with a late pd (limit 0.5), and
+   0.078 LSB at ss_cold; the saturation margin is 50.2 mV at ss_cold (limit 50 mV). Neither
+   was investigated further in this stage.
+
 Held-vbp limit
    The droop of 0.025 mV a millisecond at ff_hot is 0.05 LSB at full scale, so the held value
    would stay inside 0.5 LSB for about 10 ms of sleep at the worst leakage, by extrapolation. After a longer sleep the
