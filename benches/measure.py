@@ -325,23 +325,6 @@ def bench_noise(directory):
     return {"noise_uvrms": integrated_noise(frequency, density, 1e3, 1e9) * 1e6}
 
 
-BENCHES = {name[len("bench_"):]: function for name, function in globals().items() if name.startswith("bench_")}
-
-
-def main(argv):
-    if not argv or argv[0] not in BENCHES:
-        print(f"usage: measure.py {{{','.join(BENCHES)}}} [RUN_DIR]", file=sys.stderr)
-        return 2
-    try:
-        figures = BENCHES[argv[0]](run_dir(argv[1:]))
-    except MeasureError as error:
-        print(f"measure {argv[0]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 # test mux
 
 MUX_NETLIST = Path(__file__).resolve().parents[1] / "circuit" / "pemwake_mux.spice"
@@ -431,7 +414,21 @@ def bench_mux_stress(directory):
     return figures
 
 
-BENCHES["mux_stress"] = bench_mux_stress
+BENCHES = {name[len("bench_"):]: function for name, function in globals().items() if name.startswith("bench_")}
+
+
+def main(argv):
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(BENCHES)}}} [RUN_DIR]", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](run_dir(argv[1:]))
+    except MeasureError as error:
+        print(f"measure {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":
