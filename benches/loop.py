@@ -13,6 +13,7 @@ import subprocess
 import sys
 
 CELL = "pemwake_bias"
+FIXTURE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "fixture.spice")
 
 # loop name: (devices whose gate moves to the probe, node on the driving side)
 LOOPS = {
@@ -30,9 +31,7 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 vref vref 0 {vdd}
 vpd pd 0 0
-ireference vref nsource 10u
-xdiode nsource nsource vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmirror iref nsource vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreference iref vss vref bench_iref
 xdut vdd vss iref pd vbp vbc probe_a probe_b {name}
 xsource s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 m=255 mult=255 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcascode o vbc s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=255 mult=255 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -107,7 +106,7 @@ def main():
                 bench = bench.replace("vbc probe_a probe_b", "vbc probe_b").replace("probe_a", driver)
             deck = os.path.join(workdir, f"loop_{name}.sp")
             with open(deck, "w") as handle:
-                handle.write(f"loop {name}\n.include {header}\n.include {netlist}\n{copy}\n")
+                handle.write(f"loop {name}\n.include {header}\n.include {netlist}\n.include {FIXTURE}\n{copy}\n")
                 handle.write(bench.format(name=name, vdd=vdd))
             run = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=workdir)
             found = re.search(r"^pm_%s\s*=\s*(\S+)" % re.escape(name), run.stdout, re.M | re.I)
