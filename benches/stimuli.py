@@ -21,7 +21,7 @@ class Schedule:
     """Logic levels of the bench inputs against time (levels 0 or 1)."""
     name: str
     stop: float
-    events: dict = field(default_factory=lambda: {pin: [(0.0, 0)] for pin in PINS})
+    events: dict = field(default_factory=lambda: {pin: [(0.0, int(pin == "rst"))] for pin in PINS})
     reads: list = field(default_factory=list)
 
     def set(self, pin, time, level):

@@ -15,10 +15,14 @@ hierarchy -check -top pemwake_logic
 synth -top pemwake_logic
 dfflibmap -liberty $lib {*}$dont_use
 abc -liberty $lib {*}$dont_use
+
+# the clock mux drives the flops and every driver latch through one buffer;
+# the liberty cells carry no clock mark of their own
+setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__dfrtp_1/w:CLK
+clkbufmap -buf sky130_fd_sc_hd__clkbuf_8 X:A
 opt_clean -purge
 
 # port-to-port wires become real buffers, sized for their loads
-insbuf -buf sky130_fd_sc_hd__clkbuf_8 A X pemwake_register
 insbuf -buf sky130_fd_sc_hd__buf_2 A X pemwake_decoder
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean
