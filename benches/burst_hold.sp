@@ -17,7 +17,10 @@ xcascode o vbc s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=255 mult=255 ad=1.16 a
 xload o vss vss sky130_fd_pr__res_high_po w=2.85 l=11.035
 
 * the operating point is awake and joined; the last wake is at 9.6 us and joins about 1.5 us later
-.option reltol=1e-4
+* vbp floats through the whole burst, so a charge error of the solver stays on it. at reltol 1e-4
+* and the default chgtol each cycle lost 51 to 103 uV at ss_hot, and the loss fell to about 1 uV
+* as the tolerances were tightened, so this bench runs with the tight ones
+.option reltol=1e-6 chgtol=1e-18 method=gear
 .tran 1n {tstop} 0 20n
 .control
 run

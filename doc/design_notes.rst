@@ -162,6 +162,21 @@ Open: held value over short bursts (attempt 1)
    that does not wait for the restarting reference chain, or a reference chain that is held as
    well, would remove it.
 
+Held value over short bursts (attempt 2): a solver charge error
+   A convergence run of the same cycles (bias alone at ss_hot, scratch decks, not committed)
+   found that the drift per cycle falls with the solver's tolerances: 51 µV with gear at reltol
+   1e-4, 28 µV with chgtol 1e-17, 11 µV at reltol 1e-5, 5 µV at reltol 1e-5 with chgtol 1e-17,
+   and 0.3 to 1.3 µV at reltol 1e-6 with chgtol 1e-18. The default chgtol of 1e-14 C is larger
+   than the 1.9 fC that vbp's 37 pF loses in one cycle, so Newton's charge criterion let the loss
+   through. vbp has no DC path through a burst, and the loss is not physical. The burst_hold
+   deck now runs with reltol 1e-6, chgtol 1e-18 and gear, about a minute a corner, and the row
+   reads 0.110 LSB at ss_hot, 0.100 at ff_hot, 0.0085 at ss_cold and 0.00003 at tt (burst_hold
+   bench, schematic, `signoff sim` at the four corners after commit 22f16f2). What is left at
+   the hot corners is the held value's offset from the joined one, the same 0.09 to 0.10 LSB
+   after the first sleep as after the eighth, and the drift is 0.001 LSB a cycle. The other
+   benches keep reltol 1e-4: each of them holds vbp through one sleep at most, where the same
+   error is one cycle's 0.1 LSB or less.
+
 Little room in the late start-up at ss_hot
    The CI run of e43a934 read 0.49 LSB at ss_hot for start-up with a late pd (limit 0.5), and
    0.078 LSB at ss_cold; the saturation margin is 50.2 mV at ss_cold (limit 50 mV). Neither
