@@ -216,12 +216,12 @@ case, with the sleep and wake sequences a duty-cycled core produces.
    * - H.1
      - high
      - An awake period shorter than the join time never joins vbp, so the held value is not
-       refreshed, and each such sleep and wake leaves a small net charge on vbp: 0.025 LSB a
-       cycle at tt, 0.006 at ff_hot and 0.08 to 0.09 at ss_cold and ss_hot (burst_hold bench,
-       schematic).
-     - None built. Eight such cycles end 0.75 LSB off at ss_hot and 0.63 LSB off at ss_cold,
-       so the row is open in ``signoff/pending``. A refresh that does not wait for the
-       restarting reference chain would remove it.
+       refreshed. At the bench's first tolerances each such sleep and wake left 0.006 to 0.09
+       LSB on the output, and eight cycles ended 0.75 LSB off at ss_hot.
+     - None needed. A convergence run showed the loss to be the solver's charge error (it
+       falls to 1 µV a cycle at reltol 1e-6 and chgtol 1e-18), and vbp has no DC path through a
+       burst. The bench runs with the tight tolerances and reads 0.110 LSB at ss_hot, the held
+       value's offset from the joined one (design notes).
      - ``burst_hold`` row at every corner (eight cycles).
    * - H.2
      - high
