@@ -25,13 +25,13 @@ set_load 0.010 $outputs
 set_load 0.150 [get_ports dclk]
 
 set_input_delay -clock clk -max [expr {$clk_period * $io_share}] $inputs
-set_input_delay -clock clk -min 0 $inputs
+set_input_delay -clock clk -min 0 $inputs -add_delay
 set_input_delay -clock tck -max [expr {$tck_period * $io_share}] $inputs -add_delay
 set_input_delay -clock tck -min 0 $inputs -add_delay
 
 # the driver latches open on the falling edge of dclk, so the code must settle in the high phase
 set_output_delay -clock clk -clock_fall -max 1.0 $outputs
-set_output_delay -clock clk -min 0 $outputs
+set_output_delay -clock clk -min 0 $outputs -add_delay
 set_output_delay -clock tck -clock_fall -max 1.0 $outputs -add_delay
 set_output_delay -clock tck -min 0 $outputs -add_delay
 

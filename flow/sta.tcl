@@ -4,6 +4,7 @@ read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 read_spef $::env(FLOW_SPEF)
 
+check_setup -verbose
 report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4
 report_check_types -violators
