@@ -478,3 +478,78 @@ Full scale under mismatch
    0.91% against 1% (attempt 2, ``signoff sim signoff/pemwake.toml linearity --corner tt
    --samples 20``, schematic with the extracted array). The nfet pair at gm/ID 13 is the largest
    share by hand estimate, so it is where more area would go if the margin must grow.
+
+Logic
+-----
+
+The logic is verified in Icarus and placed and routed by the stock OpenROAD flow. These notes
+cover both.
+
+Sequencer testbench
+   ``benches/logic/pemwake_logic_tb.sv`` drives ``pemwake_logic`` into a behavioural DAC
+   (``benches/logic/pemwake_dac.sv``) whose driver latches are transparent while dclk is low and
+   whose out is the sum of the segment weights on the latched lines, in LSB. Any line that is
+   not 0 or 1 makes out NaN, which fails every comparison. The weights are one draw at the unit
+   σ of 1.7% with seed 1. Until ``model/pemwake_model.py`` is in the tree, ``benches/sequencer.py``
+   draws them itself in the same format and says so on stderr. The testbench checks q after
+   each rising edge and out after each falling edge, against the expected code and the sum of
+   its weights. It covers both sides of every thermometer boundary on clk in both directions,
+   the whole count in test mode from start code 200 through the wrap back to 200 with code
+   changing under the count, rst_n asserted with tck low and with tck high, both mode changes
+   with the clocks low, and a return to test mode without reset (the count goes on from q,
+   because only rst_n clears the load flag). clk keeps running during test mode.
+
+Reset test
+   ``benches/logic/pemwake_reset_tb.sv`` holds clk and tck low, asserts and releases rst_n and
+   then gives one edge of each clock, with one copy of the logic at tm low and one at tm high
+   (code 0xA5 throughout). An output bit counts as unknown if it is X or Z at any of the three
+   reads. ``benches/reset.py`` runs it on the RTL and on the synthesised netlist of
+   ``make logic`` with the kit's Verilog cell models. The RTL alone can hide a flop left out of
+   the reset, because an X condition takes the else branch of an ``if``, so the gate-level run
+   is the one that binds. With q left out of the reset the two runs report 108 unknown bits
+   (scratch copy, ``python3 benches/reset.py``).
+
+Reset at time zero was never seen
+   The first sequencer run failed its first three checks with q unknown: rst_n was declared low
+   from time zero, and the flops reset on the falling edge of rst_n, which a variable that
+   starts low never has. Both testbenches now start rst_n high and lower it at 5 ns with the
+   clocks stopped (``python3 benches/sequencer.py``).
+
+Port buffer on dclk
+   In the first flow run the flow left a ``clkdlybuf4s15_1`` on the dclk port driving the
+   0.15 pF of the 19 driver latches: 2.24 ns of slew against the 1.5 ns limit at the slow
+   corner, and 0.15 pF against its 0.1 pF limit (``flow/sta.tcl`` on the first run's
+   ``6_final.odb``). repair_design leaves it alone because the net carries a clock, and the
+   clock tree builder sees no sink on the port. ``flow/post_cts.tcl`` now replaces that buffer
+   with a ``clkbuf_8`` after the tree is built.
+
+Outputs not timed against clk
+   The first SDC gave the minimum output delay on clk without ``-add_delay``, so it replaced the
+   maximum delay on clk's falling edge and the paths from the register to t, b and q went
+   untimed. The reported setup slack was 16.00 ns. With ``-add_delay`` the worst setup path
+   is q to t[1] against the falling edge of clk, at 7.87 ns.
+
+Flow results
+   ``python3 scripts/flow_logic.py`` runs the flow in ``build/flow`` in 80 s on two cores, then
+   times ``6_final.odb`` with the flow's extracted SPEF in one OpenSTA session a corner:
+   ss 100 C 1.60 V and ff -40 C 1.95 V, with 5% early and late derates on cells and nets. The
+   clock mux passes one clock at a time, so clk (25 ns) and tck (500 ns) are logically
+   exclusive groups. Inputs are budgeted against the clock at its pin with a minimum delay of
+   zero, so the macro asks for no hold time outside. The flow meets that with 60 delay cells,
+   half of its 121 cells. The hold race of the driver latches against dclk lies inside the
+   macro and is the hold bench's, on transistors.
+
+   ==========================  ==========  ========
+   Figure                      Result      Limit
+   ==========================  ==========  ========
+   flow.route_violations       0           0
+   flow.setup_slack_ns         7.8713      ≥ 0
+   flow.hold_slack_ns          0.2373      ≥ 0
+   sequencer.failures          0           0
+   reset.unknown_outputs       0           0
+   ==========================  ==========  ========
+
+   The flow figures come from ``signoff sim signoff/pemwake.toml flow`` and the others from the
+   sequencer and reset benches, each run the same way. The sequencer run made 758 checks on the
+   stand-in weights. The setup figure is the clk path to t[1] at the slow corner, the hold
+   figure the path from tm to the load flag at the fast corner.
