@@ -22,6 +22,7 @@ set outputs [get_ports {q[*] t[*] b[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {clk tck}]
 set_load 0.010 $outputs
+# dclk has no output delay: its race against t and b at the driver latches is checked on transistors
 set_load 0.150 [get_ports dclk]
 
 set_input_delay -clock clk -max [expr {$clk_period * $io_share}] $inputs
