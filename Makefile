@@ -7,7 +7,7 @@ CROSSINGS := ss_cold_low,ss_hot_low,ff_hot_lowv_low,ff_hot_lowv_high,ff_cold_hig
 CROSSINGS_FF := ff_hot_lowv_low,ff_hot_lowv_high,ff_cold_high
 JOBS ?= $(shell nproc)
 
-.PHONY: all logic layout tables array stimuli typical unit test crossings clean
+.PHONY: all logic layout tables array stimuli typical unit test crossings flow sequencer clean
 
 all: logic layout typical
 
@@ -60,6 +60,15 @@ crossings: logic layout
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/blocks | tee build/crossings_blocks.log
 	-$(SIGNOFF) sim crossings/pemwake_crossings.toml powerdown \
 		--corner $(CROSSINGS_FF) --samples 0 -j $(JOBS) --out build/crossings/powerdown | tee build/crossings_powerdown.log
+
+# the logic through the stock OpenROAD flow at the slow and fast corners, into build/flow
+flow:
+	$(PYTHON) scripts/flow_logic.py
+
+# the sequencer bench and the reset test in Icarus
+sequencer: logic
+	$(PYTHON) benches/sequencer.py
+	$(PYTHON) benches/reset.py
 
 clean:
 	rm -rf build spec
