@@ -327,7 +327,8 @@ def noise_sources(names, values, low=LOW):
             pole = corner(frequency, shape)
         at_low = 1 + (low / pole) ** 2 if pole else 1.0
         sources.append({"name": device, "white": float(white.max()),
-                        "flicker": float(flicker[0] * low * at_low), "pole": pole})
+                        "flicker": float(flicker[0] * low * at_low), "pole": pole,
+                        "measured": float(np.trapezoid(white + flicker, frequency))})
     return sources, frequency, total
 
 
@@ -351,6 +352,16 @@ def write_inputs(path, corner_name, resistance, capacitance, currents, sigma, tr
     for source in sources:
         pole = "out" if source["pole"] is None else f"{source['pole']:.6g}"
         lines.append(f"source {source['name']} {source['white']:.6g} {source['flicker']:.6g} {pole}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_budget(path, sources, out_pole):
+    """Each source's share by the model and by the direct integral of its own .noise density, in uV."""
+    rows = sorted(sources, key=lambda source: -source["measured"])
+    lines = ["# source, model uVrms, transistor uVrms (1 kHz to 1 GHz)"]
+    for source in rows:
+        share = model.source_noise(source, out_pole)
+        lines.append(f"{source['name']} {math.sqrt(share) * 1e6:.4g} {math.sqrt(source['measured']) * 1e6:.4g}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -385,7 +396,9 @@ def main():
 
     inputs_path = Path(directory) / "model_inputs.txt"
     write_inputs(inputs_path, corner_name, resistance, capacitance, currents, sigma, transistor, sources)
-    figures = model.report(model.read_inputs(inputs_path))
+    inputs = model.read_inputs(inputs_path)
+    figures = model.report(inputs)
+    write_budget(Path(directory) / "model_budget.txt", sources, model.output_pole(inputs["load_ohm"], inputs["cout_f"]))
 
     print(f"transistor_noise_uvrms = {transistor * 1e6:.6g}")
     print(f"load_ohm = {resistance:.6g}")
