@@ -478,3 +478,186 @@ Full scale under mismatch
    0.91% against 1% (attempt 2, ``signoff sim signoff/pemwake.toml linearity --corner tt
    --samples 20``, schematic with the extracted array). The nfet pair at gm/ID 13 is the largest
    share by hand estimate, so it is where more area would go if the margin must grow.
+
+Model
+-----
+
+``model/pemwake_model.py`` is the DAC model. The output at a code is
+out(code) = RL · Σ I_unit · (1 + ε_k) over the unit cells that the code turns on (code =
+16 · msb + lsb turns on t0 to t(msb−1) and the binary segments of lsb), with each ε_k drawn from
+a normal distribution of the unit σ. DNL and end-point INL are taken for 10,000 samples (fixed
+seed), and the yields are the shares of samples within the specification's 0.5 LSB and 1.0 LSB.
+The output pole is 1/(2π · RL · C_out). Each noise source k contributes
+W_k · p_k · (π/2 − atan(f_L/p_k)) for its white density W_k at out, which is W_k times the
+noise-equivalent bandwidth π/2 · p_k when p_k is far above f_L = 1 kHz, and
+(F_k/2) · ln(1 + (p_k/f_L)²) for its flicker density F_k/f. The flicker term counts the band
+from 1 kHz to infinite frequency through the source's pole, so it is bounded above by that pole
+and errs high by what lies beyond the 1 GHz end of the transistor integral. Sources at out
+(array, load, switches, mux, drivers and logic) see the output pole. Sources in the bias
+generator and the bench's reference sink reach out through the filtered gate lines, so each
+keeps its own pole. ``model/pemwake_model.py weights --sigma S --seed N --out FILE`` writes
+the 19 segment weights of one sample in LSB (S is a fraction, 0.017 for 1.7%).
+
+The command bench ``benches/model.py`` (bench ``model``) makes the inputs at the corner that
+signoff gives it, from two ngspice runs of the core at mid-scale (code 128) with its fixture
+loads. Both runs read ``$SIGNOFF_NETLIST``, which holds Magic's C-only extraction of
+pemwake_array (the array's [[cell]] has a layout key) and the schematics of the other blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Run
+   * - unit σ
+     - operating point with the kit's mismatch switched on at seed 1, σ(I)/I of the 255 unit
+       source currents of the extracted array
+   * - RL and C_out
+     - .ac of a unit current into out, resistance at 1 kHz and capacitance from the admittance
+       at 10 MHz
+   * - W_k, F_k, p_k
+     - .noise from 1 kHz to 1 GHz with per-device contributions. W_k is the largest white
+       density of device k, F_k its flicker density at 1 kHz times 1 kHz, and p_k of a gate-line
+       source the highest frequency at which its white density is still half the largest
+   * - transistor figure
+     - the same .noise, its output density integrated directly from 1 kHz to 1 GHz
+
+signoff runs a command bench without mismatch in the nominal run (``MC_MM_SWITCH=0`` in
+``$SIGNOFF_HEADER`` and ``SIGNOFF_SEED`` empty). Only a run under ``--samples N`` gets
+``MC_MM_SWITCH=1`` and seed N. The bench therefore writes its own copy of the header with
+mismatch on for the operating point, and the rows need no samples key. Under ``--samples N``
+the bench uses the sample's seed. Each run writes ``model_inputs.txt`` and ``model_budget.txt``
+(each source's share by the model and by its own integrated density) into its run folder.
+
+Results, each from one run of ``signoff sim signoff/pemwake.toml model --corner CORNER -j 2``
+(tt alone, the other three together, and ``--at temp=125`` at tt). Transistor figures are the
+schematic with the extracted array, all others come from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - tt, 125 C
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - unit σ (transistors, seed 1)
+     - 1.736%
+     - 1.478%
+     - 2.012%
+     - 1.480%
+     - 1.468%
+   * - DNL yield, limit 99.9% at tt
+     - 100%
+     - 100%
+     - 99.99%
+     - 100%
+     - 100%
+   * - INL yield
+     - 100%
+     - 100%
+     - 100%
+     - 100%
+     - 100%
+   * - median worst |DNL|
+     - 0.171 LSB
+     -
+     - 0.198 LSB
+     - 0.146 LSB
+     - 0.145 LSB
+   * - output pole
+     - 87.7 MHz
+     -
+     - 71.7 MHz
+     - 66.1 MHz
+     - 107.2 MHz
+   * - noise, model
+     - 123.2 µV
+     - 138.5 µV
+     - 111.8 µV
+     - 138.1 µV
+     - 137.7 µV
+   * - noise, transistors
+     - 128.1 µV
+     - 141.9 µV
+     - 116.0 µV
+     - 142.0 µV
+     - 140.3 µV
+   * - noise error, limit 15% at tt
+     - 3.8%
+     - 2.4%
+     - 3.6%
+     - 2.7%
+     - 1.9%
+
+The DNL yield falls to 99.9% at a unit σ of 2.34% (the model alone, bisection on σ), so the
+1.74% at tt leaves about a third in hand. The noise budget at tt, grouped from the run's
+``model_budget.txt``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sources
+     - Model
+     - Own integrated density
+   * - array, 128 cells to out
+     - 99.5 µV
+     - 97.2 µV
+   * - load RL
+     - 56.5 µV
+     - 55.3 µV
+   * - vbc generator (xmcsink, xmvdiode, xmvrep)
+     - 30.6 µV
+     - 49.2 µV
+   * - vbp filter resistor
+     - 29.8 µV
+     - 27.8 µV
+   * - rest of the bias and the reference sink
+     - 12.6 µV
+     - 12.1 µV
+   * - steering switches
+     - 8.4 µV
+     - 20.6 µV
+   * - everything else
+     - 6.0 µV
+     - 11.9 µV
+
+The model is low on two groups. The vbc generator's noise reaches out through the cascodes,
+and that path gains with frequency between 1 kHz and the vbc line's pole of about 6 MHz, so its
+flicker read at 1 kHz is too small. The switches' noise rises towards 300 MHz, above the output
+pole. Both are small against the array and RL, which the model matches within 3%.
+
+The half-size unit fault (``tests/faults/half_size_unit.patch``, unit source W 1.5 µm and
+L 1.3 µm in the generator and in the layout script) gives a unit σ of 2.73% and a DNL yield of
+98.9% at tt, so the model_dnl_yield row fails. The shorter channel also raises the unit current,
+and full scale reads 1.036 V. This was run once on a patched scratch copy of the project, rebuilt
+with the fault's build command (``signoff sim signoff/pemwake.toml model --corner tt``).
+
+A model run takes 36 s at tt and 59 s for the other three corners two at a time, of which the
+operating point takes about 11 s and the .ac and .noise about 14 s.
+
+Noise input without an AC value
+   The first .noise run stopped with "Noise input source vvdd has no AC value" and "noise
+   simulation(s) aborted", because the supply had no AC value so that it would not disturb the
+   .ac. vdd now has ac 1, and the bench turns it off with alter for the .ac and back on, with the
+   probe off, for the .noise.
+
+Seed of the mismatch sample
+   The first cut used seed 7, which gave a unit σ of 1.45% at tt. Seeds 1 to 6 and 8 gave 1.60%
+   to 1.74% (the same operating point deck, run by hand in the scratch folder, not committed),
+   so seed 7 sat low in the spread of one 255-unit estimate (about ±4.4% of σ). The bench now
+   uses seed 1, the header's own default, which gives 1.74%, the highest of the eight.
+
+Runs outside signoff are five times slower
+   The same .noise deck took 65 to 74 s when ngspice was started by hand and 14 s under
+   signoff. signoff starts ngspice with its own start-up file (``set ng_nomodcheck`` and
+   ``ngbehavior=hsa`` among others) through ``SPICE_USERINIT_DIR``. A hand run must set that
+   variable to the folder that signoff wrote (``build/signoff/pemwake.sim.model/spice``).
+
+Model DNL against the transistors
+   The model's worst |DNL| over 10,000 samples at a σ of 1.74% has a median of 0.17 LSB, and
+   exceeds 0.40 LSB in 0.04% of them. The linearity bench's 20 transistor samples at tt ranged
+   from 0.13 to 0.40 LSB in the CI run of e43a934, so the transistors show more DNL than unit
+   mismatch alone explains. The cause was not looked for here. Candidates are the finite output
+   resistance of the cells at different segment voltages and the reading time of the linearity
+   bench. Until it is found the model's DNL yield is likely optimistic.
