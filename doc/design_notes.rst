@@ -561,13 +561,13 @@ schematic with the extracted array, all others come from the model.
      - 100%
    * - median worst |DNL|
      - 0.171 LSB
-     -
+     - 0.145 LSB
      - 0.198 LSB
      - 0.146 LSB
      - 0.145 LSB
    * - output pole
      - 87.7 MHz
-     -
+     - 82.9 MHz
      - 71.7 MHz
      - 66.1 MHz
      - 107.2 MHz
@@ -633,8 +633,9 @@ L 1.3 µm in the generator and in the layout script) gives a unit σ of 2.73% an
 and full scale reads 1.036 V. This was run once on a patched scratch copy of the project, rebuilt
 with the fault's build command (``signoff sim signoff/pemwake.toml model --corner tt``).
 
-A model run takes 36 s at tt and 59 s for the other three corners two at a time, of which the
-operating point takes about 11 s and the .ac and .noise about 14 s.
+A model run took 36 s at tt and 59 s for the other three corners two at a time. Run by hand
+with signoff's start-up file, the operating point deck takes about 11 s and the .ac and .noise
+deck about 14 s.
 
 Noise input without an AC value
    The first .noise run stopped with "Noise input source vvdd has no AC value" and "noise
