@@ -401,10 +401,10 @@ def main():
     write_budget(Path(directory) / "model_budget.txt", sources, model.output_pole(inputs["load_ohm"], inputs["cout_f"]))
 
     print(f"transistor_noise_uvrms = {transistor * 1e6:.6g}")
-    print(f"load_ohm = {resistance:.6g}")
-    print(f"cout_pf = {capacitance * 1e12:.6g}")
-    print(f"every figure but transistor_noise_uvrms, load_ohm and cout_pf comes from the Python model "
-          f"({model.SAMPLES} mismatch samples, unit sigma from one transistor sample, seed {seed})")
+    print(f"transistor_load_ohm = {resistance:.6g}")
+    print(f"transistor_cout_pf = {capacitance * 1e12:.6g}")
+    print(f"the figures below come from the Python model ({model.SAMPLES} mismatch samples), "
+          f"its unit sigma from one transistor sample at seed {seed}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
