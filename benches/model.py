@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
 """Inputs of the Pemwake model from transistor runs at one corner, and the model's figures.
 
-Two ngspice runs of the core at mid-scale (code 128), both through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST: an operating point with mismatch switched on at a fixed seed, which
-gives the unit sigma, and an .ac and .noise run without it, which give the output
-impedance and every noise source's density at out. Exits non-zero when a run or a
-reading fails.
+Exits non-zero when a run or a reading fails.
 """
 
 import math
