@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import math
 import os
-import random
 import re
 import shutil
 import subprocess
@@ -57,21 +56,9 @@ def parse_log(text):
     return int(counts[0])
 
 
-def stand_in_weights(sigma, seed):
-    draw = random.Random(seed)
-    lines = []
-    for name, units in zip(SEGMENTS, UNITS):
-        weight = sum(1.0 + draw.gauss(0.0, sigma) for _ in range(units))
-        lines.append(f"{name} {weight:.6f}")
-    return "\n".join(lines) + "\n"
-
-
 def write_weights(path):
-    # the model is not written yet: draw the same file here until it lands
-    if not MODEL.exists():
-        print("sequencer: model/pemwake_model.py is missing, weights from the stand-in draw", file=sys.stderr)
-        path.write_text(stand_in_weights(UNIT_SIGMA, SEED))
-        return
+    if not MODEL.is_file():
+        raise BenchError(f"no model at {MODEL}")
     command = [sys.executable, str(MODEL), "weights", "--sigma", str(UNIT_SIGMA),
                "--seed", str(SEED), "--out", str(path)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)

@@ -73,15 +73,6 @@ def test_garbled_weights_fail(text):
         sequencer.read_weights(text)
 
 
-def test_stand_in_draw_has_the_unit_sigma():
-    values = sequencer.read_weights(sequencer.stand_in_weights(0.017, 1))
-    spread = [value / 16 - 1 for value in values[:15]]
-    # 16 units a segment: sigma 0.017 / 4 = 0.425% a segment
-    rms = (sum(x * x for x in spread) / len(spread)) ** 0.5
-    assert 0.002 < rms < 0.008
-    assert sequencer.stand_in_weights(0.017, 1) == sequencer.stand_in_weights(0.017, 1)
-
-
 # reset log
 
 def test_reset_count_is_read():
