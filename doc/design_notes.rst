@@ -376,6 +376,15 @@ Port-to-port wires
    buffered by insbuf (one clkbuf_8 and buf_2 cells), and the netlist writer rejects any
    remaining alias.
 
+Clock mux buffer
+   With the test sequencer, dclk is the output of a mux2 cell that selects clk or tck, and Yosys
+   left that cell driving the nine flops and the dclk port alone. The kit's Liberty marks no
+   clock pins for clkbufmap, so the synthesis script sets the mark on the flops' CLK pins, and
+   clkbufmap then puts one clkbuf_8 after the mux. The mux and buffer are now in the clock path
+   of both the flops and the driver latches, and the hold margin rose from 270 ps to 498 ps at
+   ff_hot (1029 ps at ss_cold) while full-scale settling went from 23.0 ns to 23.3 ns at ss_hot
+   (hold and step benches, schematic, after commit 22f16f2).
+
 Hold margin too small
    The register and decoder path reached the driver latches only about 70 ps (tt) or 33 ps
    (ff_hot) after dclk rose. Each driver now has a long-channel (L 0.5 µm) input pair, which
