@@ -325,6 +325,58 @@ def bench_noise(directory):
     return {"noise_uvrms": integrated_noise(frequency, density, 1e3, 1e9) * 1e6}
 
 
+def step_errors(spans, lsb):
+    """Largest |step / LSB - 1| over consecutive codes of each span, a list of (code, volts),
+    with the pair of codes that set it."""
+    if lsb <= 0:
+        raise MeasureError(f"the pad does not rise from code 0 to 255 (LSB {lsb:.3g} V)")
+    worst = (-1.0, None)
+    for span in spans:
+        if len(span) < 2:
+            raise MeasureError("a span holds fewer than two codes")
+        for (code, volts), (next_code, next_volts) in zip(span, span[1:]):
+            if next_code != code + 1:
+                raise MeasureError(f"codes {code} and {next_code} are not one step apart")
+            error = abs((next_volts - volts) / lsb - 1.0)
+            if error > worst[0]:
+                worst = (error, (code, next_code))
+    if worst[1] is None:
+        raise MeasureError("no step to measure")
+    return worst
+
+
+def bench_testmode(directory):
+    """Pad read before each falling edge of tck, where out is about to move. The LSB is the
+    pad's own, (pad at 255 - pad at 0) / 255, from the second span and the second reset."""
+    data = load(directory / "testmode.dat")
+    time, pad, out, tck = (column(data, name) for name in ("time", "v(pad)", "v(out)", "v(tck)"))
+    reads = stimuli.testmode_reads()
+    vdd = supply()
+
+    for code, at in [read for span in reads["spans"] for read in span] + [(0, reads["zero"])]:
+        if sample(time, tck, at) < vdd / 2:
+            raise MeasureError(f"tck is low at the read of code {code} ({at:.4g} s), so no falling edge follows it")
+    if sample(time, tck, reads["first"]) > vdd / 2:
+        raise MeasureError("tck is already high at the first read")
+
+    figures = {}
+    for name, node in (("", pad), ("out_", out)):
+        spans = [[(code, sample(time, node, at)) for code, at in span] for span in reads["spans"]]
+        full = [volts for span in spans for code, volts in span if code == CODES]
+        if len(full) != 1:
+            raise MeasureError("the spans must read code 255 exactly once")
+        zero = sample(time, node, reads["zero"])
+        lsb = (full[0] - zero) / CODES
+        error, (code, next_code) = step_errors(spans, lsb)
+        print(f"measure testmode: {name or 'pad_'}step_error_lsb {error:.4f} at {code} to {next_code}", file=sys.stderr)
+        figures[name + "step_error_lsb"] = error
+        if not name:
+            figures["first_read_error_lsb"] = abs(sample(time, pad, reads["first"]) - full[0]) / lsb
+            figures["lsb_mv"] = lsb * 1e3
+            figures["full_scale_v"] = full[0]
+    return figures
+
+
 # test mux
 
 MUX_NETLIST = Path(__file__).resolve().parents[1] / "circuit" / "pemwake_mux.spice"

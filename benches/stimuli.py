@@ -137,6 +137,18 @@ STARTUP_CLOCKS = 30
 LATE_RELEASE = 2e-6
 LATE_READ = 3e-6
 
+# test mode: tck at 2 MHz, the pad read 0.5 ns before each falling edge of tck
+TESTMODE_PERIOD = 500e-9
+TESTMODE_RESET = (10e-9, 30e-9)
+TESTMODE_LOAD = 50e-9
+TESTMODE_TM = 100e-9
+# first rising edge of tck; the pad is read at code 255 just before it
+TESTMODE_FIRST_EDGE = 1000e-9
+TESTMODE_SPANS = (125, 251)
+TESTMODE_CODES = 5
+# second reset inside the low phase of tck that ends the first span
+TESTMODE_SECOND_RESET = (30e-9, 130e-9)
+
 POWERDOWN_STOP = 6e-6
 POWERDOWN_WINDOWS = {
     "power-on asleep": (2.0e-6, 2.3e-6),
@@ -251,9 +263,55 @@ def powerdown():
     return schedule
 
 
+def testmode_reads():
+    """Pad read times of the testmode bench: code 255 before the first tck edge, each code of
+    both spans before the falling edge that moves out past it, and code 0 after the second reset."""
+    period = TESTMODE_PERIOD
+    start = TESTMODE_FIRST_EDGE - period / 2
+    spans = []
+    for index, first in enumerate(TESTMODE_SPANS):
+        begin = start + index * (TESTMODE_CODES + 1) * period
+        spans.append([(first + step, begin + (step + 2) * period - 0.5e-9) for step in range(TESTMODE_CODES)])
+    second = start + (TESTMODE_CODES + 1) * period
+    return {"first": TESTMODE_FIRST_EDGE - 0.5e-9, "zero": second + period - 0.5e-9, "spans": spans}
+
+
+def testmode():
+    """The macro in test mode. rst_n clears the register, clk loads 255 with tm low and tm rises.
+    Each span's first rising edge of tck loads the start code and the later ones count up;
+    the second reset clears the register again between the spans."""
+    period = TESTMODE_PERIOD
+    start = TESTMODE_FIRST_EDGE - period / 2
+    cycles = (TESTMODE_CODES + 1) * len(TESTMODE_SPANS)
+    schedule = Schedule("testmode", stop=start + cycles * period + 2e-9)
+
+    schedule.set("rst", TESTMODE_RESET[0], 0)
+    schedule.set("rst", TESTMODE_RESET[1], 1)
+    schedule.set_code(0.0, 255)
+    schedule.set("clk", TESTMODE_LOAD, 1)
+    schedule.set("clk", TESTMODE_LOAD + period / 20, 0)
+    schedule.set("tm", TESTMODE_TM, 1)
+    schedule.set_code(TESTMODE_TM + 50e-9, TESTMODE_SPANS[0])
+
+    for cycle in range(cycles):
+        schedule.set("tck", start + cycle * period + period / 2, 1)
+        schedule.set("tck", start + (cycle + 1) * period, 0)
+
+    second = start + (TESTMODE_CODES + 1) * period
+    schedule.set("rst", second + TESTMODE_SECOND_RESET[0], 0)
+    schedule.set("rst", second + TESTMODE_SECOND_RESET[1], 1)
+    schedule.set_code(second + sum(TESTMODE_SECOND_RESET) / 2, TESTMODE_SPANS[1])
+
+    reads = testmode_reads()
+    schedule.reads = sorted([(255, reads["first"]), (0, reads["zero"])] + [read for span in reads["spans"] for read in span],
+                            key=lambda read: read[1])
+    return schedule
+
+
 SCHEDULES = {"transfer": transfer, "linearity": linearity, "step": step, "wakeup": wakeup,
              "wakeup_mismatch": wakeup_mismatch, "power": power,
-             "startup": startup, "startup_late": startup_late, "powerdown": powerdown, "bias_hold": bias_hold, "burst_hold": burst_hold}
+             "startup": startup, "startup_late": startup_late, "powerdown": powerdown, "bias_hold": bias_hold, "burst_hold": burst_hold,
+             "testmode": testmode}
 
 
 def main():

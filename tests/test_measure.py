@@ -481,3 +481,107 @@ def test_filter_steps_known_answer_and_order():
             measure.filter_steps(data, VDD, lsb, 1e-6)
     finally:
         stimuli.WAKE_RELEASE_READ = stimuli_read
+
+
+# test mode
+
+def schedule_level(schedule, pin, at):
+    """Logic level of a bench input at time at, from the schedule's events."""
+    level = None
+    for time, value in sorted(schedule.events[pin], key=lambda event: event[0]):
+        if time <= at:
+            level = value
+    return level
+
+
+def record_testmode(tmp_path, volts_of_code, first_offset=0.0, invert_tck=False, stop=None):
+    schedule = stimuli.testmode()
+    stop = schedule.stop if stop is None else stop
+    time = np.linspace(0, stop, int(stop / 0.05e-9) + 1)
+    pad = np.zeros_like(time)
+    for code, at in schedule.reads:
+        pad[time >= at - 400e-9] = volts_of_code(code)
+    first = stimuli.testmode_reads()["first"]
+    pad[(time >= first - 400e-9) & (time <= first + 1e-9)] += first_offset
+    edges = sorted(schedule.events["tck"], key=lambda event: event[0])
+    tck = VDD * np.array([level for _, level in edges])[np.searchsorted([at for at, _ in edges], time, "right") - 1]
+    if invert_tck:
+        tck = VDD - tck
+    write(tmp_path / "testmode.dat", ["time", "v(out)", "v(pad)", "v(tck)"], zip(time, pad, pad, tck))
+
+
+def test_testmode_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    lsb = 3.1e-3
+    record_testmode(tmp_path, lambda code: lsb * (code + 0.4 * (code >= 128)), first_offset=0.2 * lsb)
+    figures = measure.bench_testmode(tmp_path)
+    measured = lsb * 255.4 / 255
+    assert figures["lsb_mv"] == pytest.approx(measured * 1e3, rel=1e-6)
+    assert figures["step_error_lsb"] == pytest.approx(1.4 * 255 / 255.4 - 1, rel=1e-4)
+    assert figures["out_step_error_lsb"] == pytest.approx(figures["step_error_lsb"], rel=1e-9)
+    assert figures["first_read_error_lsb"] == pytest.approx(0.2 * lsb / measured, rel=1e-4)
+    assert figures["full_scale_v"] == pytest.approx(lsb * 255.4, rel=1e-6)
+
+
+@pytest.mark.parametrize("low, high", [(0.2, -0.35), (-0.35, 0.2)])
+def test_testmode_takes_the_worst_step_in_either_span(tmp_path, monkeypatch, low, high):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    lsb = 3.1e-3
+    bumps = {127: low, 253: high}
+    record_testmode(tmp_path, lambda code: lsb * (code + bumps.get(code, 0.0)))
+    assert measure.bench_testmode(tmp_path)["step_error_lsb"] == pytest.approx(0.35, abs=1e-6)
+
+
+def test_testmode_counts_a_falling_step(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    lsb = 3.1e-3
+    record_testmode(tmp_path, lambda code: lsb * (254 - code if 125 <= code < 130 else code))
+    assert measure.bench_testmode(tmp_path)["step_error_lsb"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_testmode_rejects_reads_after_the_falling_edge(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    record_testmode(tmp_path, lambda code: 3.1e-3 * code, invert_tck=True)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_testmode(tmp_path)
+
+
+def test_testmode_fails_on_a_short_or_missing_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_testmode(tmp_path)
+    last = stimuli.testmode_reads()["spans"][-1][-1][1]
+    record_testmode(tmp_path, lambda code: 3.1e-3 * code, stop=last - 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_testmode(tmp_path)
+    record_testmode(tmp_path, lambda code: 3.1e-3 * code)
+    data = measure.load(tmp_path / "testmode.dat")
+    write(tmp_path / "testmode.dat", ["time", "v(out)", "v(pad)"], zip(data["time"], data["v(out)"], data["v(pad)"]))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_testmode(tmp_path)
+
+
+def test_step_errors_needs_consecutive_codes():
+    with pytest.raises(measure.MeasureError):
+        measure.step_errors([[(125, 0.39), (127, 0.3962)]], 3.1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.step_errors([[(125, 0.39), (126, 0.3931)]], -3.1e-3)
+
+
+def test_testmode_schedule_steps_across_the_carry():
+    schedule = stimuli.testmode()
+    reads = stimuli.testmode_reads()
+    assert [[code for code, _ in span] for span in reads["spans"]] == [list(range(125, 130)), list(range(251, 256))]
+    falls = [at for at, level in schedule.events["tck"] if level == 0 and at > 0]
+    rises = [at for at, level in schedule.events["tck"] if level == 1]
+    for _, at in [read for span in reads["spans"] for read in span] + [(0, reads["zero"])]:
+        assert any(fall - at == pytest.approx(0.5e-9) for fall in falls)
+    assert reads["first"] < min(rises)
+    assert schedule_level(schedule, "tm", reads["first"]) == 1
+    for span, start in zip(reads["spans"], stimuli.TESTMODE_SPANS):
+        load = max(rise for rise in rises if rise < span[0][1] - stimuli.TESTMODE_PERIOD)
+        code = sum(schedule_level(schedule, f"c{bit}", load) << bit for bit in range(8))
+        assert code == start
+        assert schedule_level(schedule, "rst", load) == 1
+        resets = [at for at, level in schedule.events["rst"] if level == 0 and at < load]
+        assert resets and all(schedule_level(schedule, "tck", at) == 0 for at in resets)
