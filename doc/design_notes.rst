@@ -478,3 +478,61 @@ Full scale under mismatch
    0.91% against 1% (attempt 2, ``signoff sim signoff/pemwake.toml linearity --corner tt
    --samples 20``, schematic with the extracted array). The nfet pair at gm/ID 13 is the largest
    share by hand estimate, so it is where more area would go if the margin must grow.
+
+Test mode
+---------
+
+The testmode bench runs the macro with its synthesised sequencer. rst_n clears the register,
+clk loads code 255 with tm low, and tm rises at 100 ns with both clocks low. The pad is read at
+code 255 just before the first rising edge of tck, 0.9 µs after tm. tck then runs at 2 MHz
+through a kit buffer: the first rising edge loads 125 and the later ones count to 129 across the
+127 to 128 carry. A second rst_n pulse in the low phase of tck clears the register (code 0 is
+read on the pad), and the next span loads 251 and counts to 255. Every code is read on the pad
+0.5 ns before the falling edge of tck that would move out past it. The LSB is the pad's own,
+(pad at 255 - pad at 0) / 255, both from the second span and the second reset. The read times
+come from the 'testmode' schedule in ``benches/stimuli.py``.
+
+Results of ``signoff sim signoff/pemwake.toml testmode --corner CORNER -j 1 --samples 0``, one
+run a corner, two at a time, schematic with the extracted array, maximum step 2 ns. The run time
+is from the start of ngspice to the end of the measurement:
+
+==================================  ========  ========  ========  ========  ========
+Figure                              tt        ss_cold   ss_hot    ff_hot    Limit
+==================================  ========  ========  ========  ========  ========
+testmode.step_error_lsb (LSB)       0.0008    0.196     0.552     0.067     ≤ 0.5
+testmode.first_read_error_lsb       0.0064    1.570     0.010     0.0014    ≤ 0.5
+testmode.out_step_error_lsb         0.0007    0.163     1.210     0.055
+testmode.lsb_mv (mV)                3.146     3.348     3.756     2.921
+run time (s)                        535       428       399       564
+==================================  ========  ========  ========  ========  ========
+
+Open: pump glitch on the pad read at ss_hot
+   At ss_hot the reads of codes 126 and 252 fall inside a glitch of the pad, 0.46 and 0.50 LSB
+   low, and the step error is 0.552 LSB against 0.5. Every other read at that corner lies within
+   0.09 LSB of its code. Each half-cycle of the mux pump (about every 120 to 150 ns) pulls out
+   about 2.5 LSB low for a few nanoseconds, and the pad follows through the switch with a dip of
+   about 0.5 LSB that lasts about 12 ns. The ring oscillator runs freely against tck, so whether a
+   read lands in a dip depends on the corner's ring frequency. At tt the ripple period divides
+   the 500 ns of tck, and every read lands about 100 ns after a dip. The pump's ripple alone
+   decides the figure, and the fix belongs to the mux (less charge into out during the
+   non-overlap gap, or a pump that stops while the pad is read). An average of the pad over
+   100 ns before each read was checked and is not a clean read either: at ss_cold it still
+   carries the tail of the 0 to 251 step, 0.275 LSB low at code 251, so the figure stays a plain
+   read.
+
+Open: pad not yet connected at the first read at ss_cold
+   At ss_cold the pad sits about 13 LSB below out at the operating point and stays there until
+   about 730 ns after tm rises, because the pfet of the switch is off at V_SG = 0.85 V with its
+   well at vdd and the nfet gate stays at its floor until the pump has lifted it. The pad then
+   settles with a time constant of about 40 ns and is still 1.57 LSB low at the read 0.9 µs
+   after tm. A longer wait before the first tck edge would meet the row but lengthens the deck,
+   whose run time at ff_hot is already 564 s against the 10 minute cap, so it was not run.
+
+Maximum time step of the testmode deck
+   With a maximum step of 5 ns the pad read 0.36 LSB high over the first span and 0.67 LSB high
+   at the first read at tt (step error 0.521 LSB), because the pump's charge transfer was
+   integrated too coarsely, and the run took 368 s. With 1 ns the step error was 0.0007 LSB and
+   the run took 597 s. With 2 ns the figures agree with the 1 ns run to 0.0001 LSB (step error
+   0.0008, first read 0.0064 LSB) and the run takes 535 s, so the deck uses 2 ns. About 2,800 of
+   the 5,660 time points sit at the pump's and the clocks' edges, so a larger maximum step
+   cannot shorten the run much further.
