@@ -17,7 +17,7 @@ xload out pad vss bench_load
 * gear integration, as in the mux stress bench, because trapezoidal ringing on the pump's
 * floating nodes is not a voltage any device sees
 .option method=gear
-.tran 0.1n {tstop} 0 5n
+.tran 0.1n {tstop} 0 2n
 .control
 save v(out) v(pad) v(tck)
 run

@@ -524,14 +524,14 @@ Open: pad not yet connected at the first read at ss_cold
    At ss_cold the pad sits about 13 LSB below out at the operating point and stays there until
    about 730 ns after tm rises, because the pfet of the switch is off at V_SG = 0.85 V with its
    well at vdd and the nfet gate stays at its floor until the pump has lifted it. The pad then
-   settles with a time constant of about 40 ns and is still 1.57 LSB low at the read 0.9 µs
+   settles with a time constant of about 65 ns and is still 1.57 LSB low at the read 0.9 µs
    after tm. A longer wait before the first tck edge would meet the row but lengthens the deck,
    whose run time at ff_hot is already 564 s against the 10 minute cap, so it was not run.
 
 Maximum time step of the testmode deck
    With a maximum step of 5 ns the pad read 0.36 LSB high over the first span and 0.67 LSB high
    at the first read at tt (step error 0.521 LSB), because the pump's charge transfer was
-   integrated too coarsely, and the run took 368 s. With 1 ns the step error was 0.0007 LSB and
+   integrated too coarsely, and the run took 365 s. With 1 ns the step error was 0.0007 LSB and
    the run took 597 s. With 2 ns the figures agree with the 1 ns run to 0.0001 LSB (step error
    0.0008, first read 0.0064 LSB) and the run takes 535 s, so the deck uses 2 ns. About 2,800 of
    the 5,660 time points sit at the pump's and the clocks' edges, so a larger maximum step
