@@ -17,6 +17,8 @@ xload out pad vss bench_load
 * gear integration, as in the mux stress bench, because trapezoidal ringing on the pump's
 * floating nodes is not a voltage any device sees
 .option method=gear
+* a 5 ns maximum step misplaced the pump's charge and read the pad 0.4 to 0.7 LSB high at tt;
+* 2 ns agrees with 1 ns to 0.0001 LSB
 .tran 0.1n {tstop} 0 2n
 .control
 save v(out) v(pad) v(tck)
