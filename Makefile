@@ -2,12 +2,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/pemwake.toml
 BENCHES := transfer step wakeup linearity noise power powerdown startup startup_late \
-	segments headroom loop hold mux_ron mux_stress mux_dwell bias_hold burst_hold model
+	segments headroom loop hold mux_ron mux_stress mux_dwell bias_hold burst_hold model testmode
 CROSSINGS := ss_cold_low,ss_hot_low,ff_hot_lowv_low,ff_hot_lowv_high,ff_cold_high,sf,fs
 CROSSINGS_FF := ff_hot_lowv_low,ff_hot_lowv_high,ff_cold_high
 JOBS ?= $(shell nproc)
+RUN ?= build/signoff/pemwake/spec
+RUN_NAME ?= last signoff run in $(RUN)
 
-.PHONY: all logic layout tables array stimuli typical unit test crossings flow sequencer clean
+.PHONY: all logic layout tables array stimuli typical unit test crossings flow sequencer datasheet clean
 
 all: logic layout typical
 
@@ -69,6 +71,11 @@ flow:
 sequencer: logic
 	$(PYTHON) benches/sequencer.py
 	$(PYTHON) benches/reset.py
+
+# the datasheet's plots and table of characteristics from one signoff run's folder
+datasheet:
+	$(PYTHON) scripts/datasheet_plots.py $(RUN) --out doc
+	$(PYTHON) scripts/datasheet_table.py $(RUN)/values.csv --run "$(RUN_NAME)" -o doc/datasheet_figures.rst
 
 clean:
 	rm -rf build spec
