@@ -51,7 +51,8 @@ def netlists(run, row):
         kinds = {line["netlist"] for line in csv.DictReader(handle) if line["row"] == row}
     if not kinds:
         raise PlotError(f"{path} has no row {row}")
-    return ", ".join(sorted(kinds))
+    # the run names the whole netlist; the array in it is the extracted layout
+    return ", ".join("schematic blocks, extracted array" if kind == "schematic" else kind for kind in sorted(kinds))
 
 
 def model_yield(run, log):
