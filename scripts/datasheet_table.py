@@ -72,6 +72,20 @@ def limit_text(row):
     return f"≤ {high:g}{statistic}"
 
 
+SOURCES = {
+    "model": "model",
+    "sequencer": "Icarus, RTL",
+    "reset": "Icarus, RTL and netlist",
+    "flow": "OpenROAD flow",
+}
+
+
+def source(row):
+    """Where a row's figure comes from: the model, a logic tool, or ngspice on the transistors."""
+    bench = row["figure"].split(".")[0]
+    return SOURCES.get(bench, "transistors")
+
+
 def number(value):
     return "" if value is None else f"{value:.4g}"
 
@@ -82,7 +96,7 @@ def table(rows, values, run):
         "",
         ".. list-table::",
         "   :header-rows: 1",
-        "   :widths: 40 10 10 10 14 8 8",
+        "   :widths: 40 10 10 10 14 8 14",
         "",
         "   * - Parameter",
         "     - Min",
@@ -90,7 +104,7 @@ def table(rows, values, run):
         "     - Max",
         "     - Limit",
         "     - Unit",
-        "     - Runs",
+        "     - Source",
     ]
     missing = []
     for row in rows:
@@ -108,7 +122,7 @@ def table(rows, values, run):
             f"     - {number(max(figures))}",
             f"     - {limit_text(row)}",
             f"     - {entries[0][2] or row.get('unit', '')}",
-            f"     - {len(entries)}",
+            f"     - {source(row)}",
         ]
     return "\n".join(lines) + "\n", missing
 

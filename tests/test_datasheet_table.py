@@ -7,9 +7,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import datasheet_table  # noqa: E402
 
 ROWS = [
-    {"name": "wakeup", "about": "Wake-up", "max": 200, "unit": "ns"},
-    {"name": "dnl", "about": "Largest |DNL|", "max": 0.5, "unit": "LSB", "samples": 3},
-    {"name": "full_scale", "about": "Full scale", "min": 0.76, "max": 0.84, "unit": "V"},
+    {"name": "wakeup", "figure": "wakeup.wakeup_ns", "about": "Wake-up", "max": 200, "unit": "ns"},
+    {"name": "dnl", "figure": "linearity.dnl_lsb", "about": "Largest |DNL|", "max": 0.5, "unit": "LSB",
+     "samples": 3},
+    {"name": "full_scale", "figure": "transfer.full_scale_v", "about": "Full scale", "min": 0.76, "max": 0.84,
+     "unit": "V"},
 ]
 
 
@@ -23,7 +25,7 @@ def test_least_typical_and_greatest(tmp_path):
     path = write(tmp_path, "wakeup,ss_hot,107.2,ns,schematic\nwakeup,tt,81.1,ns,schematic\n"
                            "wakeup,ss_cold,33.4,ns,schematic\n")
     text, missing = datasheet_table.table(ROWS[:1], datasheet_table.read_values(path), "run")
-    assert "     - 33.4\n     - 81.1\n     - 107.2\n     - ≤ 200\n" in text
+    assert "     - 33.4\n     - 81.1\n     - 107.2\n     - ≤ 200\n     - ns\n     - transistors\n" in text
     assert missing == []
 
 
@@ -57,3 +59,9 @@ def test_rows_come_from_the_configuration_and_its_limits():
     names = [row["name"] for row in datasheet_table.read_rows()]
     assert "wakeup" in names and "burst_hold" in names
     assert names.index("wakeup") < names.index("burst_hold")
+
+
+def test_source_names_the_model_and_the_logic_tools():
+    assert datasheet_table.source({"figure": "model.noise_error_pct"}) == "model"
+    assert datasheet_table.source({"figure": "flow.hold_slack_ns"}) == "OpenROAD flow"
+    assert datasheet_table.source({"figure": "noise.noise_uvrms"}) == "transistors"
