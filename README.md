@@ -22,9 +22,9 @@ at ff_hot (bias_hold bench).
  iref ──► pemwake_bias ──vbp,vbc──► pemwake_array (255 unit cells: 15 × 16 + 8 + 4 + 2 + 1)
  pd   ──►  (boost window on pd fall       │ 19 segments
             and on power-on)              ▼
- clk ──► pemwake_register ──q[7:0]──► pemwake_decoder ──► 19 pemwake_driver ──► 19 pemwake_switch
- code[7:0] ─►  (kit cells)    dclk ─────────────────────────────┘                  │ out   │ dump
-                                                       pemwake_load: RL ◄──────────┘ RD ◄──┘
+ clk, tck, tm, rst_n ──► pemwake_register ──q──► pemwake_decoder ──► 19 pemwake_driver ──► 19 pemwake_switch
+ code[7:0] ────────────►  (sequencer,       dclk ─────────────────────────┘                    │ out  │ dump
+                           clock mux)                        pemwake_load: RL ◄────────────────┘ RD ◄─┘
                                   out (1 pF detector) ──► pemwake_mux ──► pad (20 pF tester)
 ```
 
@@ -36,9 +36,10 @@ at ff_hot (bias_hold bench).
 | iref | in | 10 µA | reference current, sunk from the pin by the chip's reference |
 | pd | in | CMOS | 1 puts the macro in power-down; wake-up starts on its falling edge |
 | clk | in | CMOS, up to 40 MHz | code is registered on the rising edge and reaches out on the falling edge |
-| code[7:0] | in | CMOS | setup and hold to the rising edge of clk |
-| tm | in | CMOS | 1 connects out to pad |
-| tck, rst_n | in | CMOS | test sequencer clock and reset (the sequencer is not built yet) |
+| code[7:0] | in | CMOS | setup and hold to the rising edge of clk; in test mode, the start code |
+| tm | in | CMOS | 1 selects test mode: out to pad, tck clocks the sequencer; changed only while clk and tck are low |
+| tck | in | CMOS, up to 2 MHz, may stop | tester clock: the first rising edge after rst_n loads code, each later one adds one |
+| rst_n | in | CMOS | asynchronous reset of every flop of the logic (code 0) |
 | out | out | 0 to 0.8 V | to the detector's 1 pF input |
 | pad | out | as out | to the analog test pad, 20 pF tester load |
 
@@ -98,8 +99,9 @@ saturation margin have little room at ss_hot and ss_cold.
 
 ## Use
 
-The sign-off tool `signoff` is needed, with ngspice 45, Yosys, Magic, netgen, KLayout, the
-gdstk Python package and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. Rows and
+The sign-off tool `signoff` is needed, with ngspice 45, Yosys, Icarus Verilog, OpenROAD with its
+flow scripts in `$FLOW_HOME`, Magic, netgen, KLayout, the numpy, gdstk and matplotlib Python
+packages and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. Rows and
 parts that are not met or not built yet are listed in `signoff/pending`.
 
 ```
@@ -112,19 +114,24 @@ retypes `circuit/pemwake_array.spice`, and `make stimuli` rewrites the bench sti
 `benches/stim`. `make layout` draws the array into `build/pemwake_array.gds`, and
 `make doc/pemwake_array.png` renders it. `make crossings` runs each block's shortest benches
 once at the crossing corners of `crossings/pemwake_crossings.toml`, outside CI, and
-`doc/crossings.rst` records the figures.
+`doc/crossings.rst` records the figures. `make sequencer` runs the logic's Icarus benches,
+`make flow` the stock OpenROAD flow on the logic into `build/flow`, and `make datasheet
+RUN=folder RUN_NAME="..."` redraws the datasheet's plots and table from one signoff run's
+`spec` folder.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | circuit | one SPICE subcircuit a block; `make_array.py` types out the array |
-| rtl | the register and thermometer decoder in SystemVerilog |
-| scripts | synthesis and the writer of the logic's SPICE netlist |
+| rtl | the register, test sequencer, clock mux and thermometer decoder in SystemVerilog |
+| scripts | synthesis, the writer of the logic's SPICE netlist, the OpenROAD flow script and the datasheet's generators |
+| flow | the flow's configuration, constraints and timing scripts |
+| model | the Python model of mismatch, output pole and noise |
 | sizing | gm/ID tables from ngspice sweeps of the kit devices, and their lookup |
-| benches | ngspice decks, their stimuli and the measurement script |
+| benches | ngspice decks, their stimuli, the measurement script, the model bench and the logic's Icarus benches |
 | signoff | the locked limits, the configuration and the pending list |
 | layout | the gdstk script of the array and its picture's renderer |
 | crossings | the configuration of the crossing corners |
-| doc | design notes, the design review table and the crossings record |
+| doc | the datasheet, design notes, the design review table and the crossings record |
 | tests | unit tests, their cases and the planted faults |
