@@ -19,21 +19,22 @@ xtmb_p tmb tmf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 
 * each stage drives a res_high_po into a mim cap, so the next input ramps over
 * tens of ns and no output is kicked past a rail by its own gate charge. the
 * l 7 um ring this replaces kicked its nodes 0.27 V outside vss..vdd.
-* 3 stages of about 300 kohm and 150 fF set a few MHz, so the pump keeps
-* refreshing the gate while the tester clock is stopped
+* 3 stages of about 180 kohm and 150 fF set 4 to 6 MHz, so the pump keeps
+* refreshing the gate while the tester clock is stopped. at about 300 kohm the
+* pump took 730 ns to lift the gate over out at ss_cold.
 xring0_pa ring0 tmf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xring0_pb ring0 ring2c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xring0_na ring0 ring2c ring0_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xring0_nb ring0_m tmf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xring0_r ring0 ring0c vss sky130_fd_pr__res_high_po w=0.35 l=330
+xring0_r ring0 ring0c vss sky130_fd_pr__res_high_po w=0.35 l=200
 xring0_c ring0c vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 xring1_n ring1 ring0c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xring1_p ring1 ring0c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xring1_r ring1 ring1c vss sky130_fd_pr__res_high_po w=0.35 l=330
+xring1_r ring1 ring1c vss sky130_fd_pr__res_high_po w=0.35 l=200
 xring1_c ring1c vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 xring2_n ring2 ring1c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xring2_p ring2 ring1c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xring2_r ring2 ring2c vss sky130_fd_pr__res_high_po w=0.35 l=330
+xring2_r ring2 ring2c vss sky130_fd_pr__res_high_po w=0.35 l=200
 xring2_c ring2c vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 
 * edge restoring pair
@@ -56,12 +57,13 @@ xphb_na phb oscb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.121
 xphb_nb phb phad vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * non-overlap delay, an rc copy of each phase read by the other phase's nor
-* about 16 kohm and 100 fF give a gap of about 5 ns. inverters of l 2 um here
+* about 36 kohm and 100 fF leave a falling plate 10 to 20 ns to settle before the
+* other one rises. inverters of l 2 um here
 * kicked their outputs 0.37 V outside vss..vdd on every edge, and the large cap
 * keeps the kick from the series pfet of the nor small.
-xphad_r pha phad vss sky130_fd_pr__res_high_po w=0.35 l=17.5
+xphad_r pha phad vss sky130_fd_pr__res_high_po w=0.35 l=40
 xphad_c phad vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xphbd_r phb phbd vss sky130_fd_pr__res_high_po w=0.35 l=17.5
+xphbd_r phb phbd vss sky130_fd_pr__res_high_po w=0.35 l=40
 xphbd_c phbd vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * plate drivers
@@ -72,14 +74,28 @@ xplatea1_na platea1 pha platea1_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.
 xplatea1_nb platea1_m tmf vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xplatea1_pa platea1 pha vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xplatea1_pb platea1 tmf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xplatea_n platea platea1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xplatea_p platea platea1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xplatea_n plateda platea1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xplatea_p plateda platea1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xplateb1_na plateb1 phb plateb1_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xplateb1_nb plateb1_m tmf vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xplateb1_pa plateb1 phb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xplateb1_pb plateb1 tmf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xplateb_n plateb plateb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xplateb_p plateb plateb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xplateb_n platedb plateb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xplateb_p platedb plateb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* plate ramps and out compensation
+* each plate reaches its pump cap through about 100 kohm, a ramp of a few ns.
+* the divider caps pull out low for the whole non-overlap gap, about 0.5 LSB on
+* the pad at ss_hot, so a cap from the complement of each plate returns that
+* charge edge for edge. the complement leads by one inverter, so its resistor is
+* longer to line the ramps up. the cap was trimmed on the mux alone for the
+* least pad ripple at ss_hot and ff_hot.
+xplatea_r plateda platea vss sky130_fd_pr__res_high_po w=0.35 l=110
+xplateb_r platedb plateb vss sky130_fd_pr__res_high_po w=0.35 l=110
+xcompa_r platea1 compa vss sky130_fd_pr__res_high_po w=0.35 l=125
+xcompb_r plateb1 compb vss sky130_fd_pr__res_high_po w=0.35 l=125
+xcompa compa out sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
+xcompb compb out sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
 
 * cross-coupled pump referenced to out
 * boosta and boostb swing between out and out + lift, and the pfet pair passes
