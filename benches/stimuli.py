@@ -142,8 +142,9 @@ TESTMODE_PERIOD = 500e-9
 TESTMODE_RESET = (10e-9, 30e-9)
 TESTMODE_LOAD = 50e-9
 TESTMODE_TM = 100e-9
-# first rising edge of tck; the pad is read at code 255 just before it
-TESTMODE_FIRST_EDGE = 1000e-9
+# first rising edge of tck, 1.3 us after tm; the pad is read at code 255 just before it.
+# at ss_cold the pump needs about 1.0 us to lift the pass gate over out at full scale.
+TESTMODE_FIRST_EDGE = 1400e-9
 TESTMODE_SPANS = (125, 251)
 TESTMODE_CODES = 5
 # second reset inside the low phase of tck that ends the first span

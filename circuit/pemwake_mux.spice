@@ -19,22 +19,21 @@ xtmb_p tmb tmf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 
 * each stage drives a res_high_po into a mim cap, so the next input ramps over
 * tens of ns and no output is kicked past a rail by its own gate charge. the
 * l 7 um ring this replaces kicked its nodes 0.27 V outside vss..vdd.
-* 3 stages of about 180 kohm and 150 fF set 4 to 6 MHz, so the pump keeps
-* refreshing the gate while the tester clock is stopped. at about 300 kohm the
-* pump took 730 ns to lift the gate over out at ss_cold.
+* 3 stages of about 300 kohm and 150 fF set a few MHz, so the pump keeps
+* refreshing the gate while the tester clock is stopped
 xring0_pa ring0 tmf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xring0_pb ring0 ring2c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xring0_na ring0 ring2c ring0_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xring0_nb ring0_m tmf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xring0_r ring0 ring0c vss sky130_fd_pr__res_high_po w=0.35 l=200
+xring0_r ring0 ring0c vss sky130_fd_pr__res_high_po w=0.35 l=330
 xring0_c ring0c vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 xring1_n ring1 ring0c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xring1_p ring1 ring0c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xring1_r ring1 ring1c vss sky130_fd_pr__res_high_po w=0.35 l=200
+xring1_r ring1 ring1c vss sky130_fd_pr__res_high_po w=0.35 l=330
 xring1_c ring1c vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 xring2_n ring2 ring1c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xring2_p ring2 ring1c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xring2_r ring2 ring2c vss sky130_fd_pr__res_high_po w=0.35 l=200
+xring2_r ring2 ring2c vss sky130_fd_pr__res_high_po w=0.35 l=330
 xring2_c ring2c vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 
 * edge restoring pair
