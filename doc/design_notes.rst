@@ -417,7 +417,8 @@ Mux clock overshoot
    bench, tt, schematic, before the change). Each ring stage now drives a res_high_po of about
    300 kΩ into a 150 fF MIM capacitor, and each phase reaches the other phase's NOR through
    about 16 kΩ and 100 fF, so every gate input ramps over nanoseconds. The ring runs at
-   4.0 MHz at tt and 2.3 MHz at ss_cold, and the non-overlap gap is about 9 ns at tt. The next
+   4.0 MHz at tt and 2.3 MHz at ss_cold, and the non-overlap gap was about 9 ns at tt (the delay
+   resistor is now about 36 kΩ, see the test mode notes). The next
    largest kick came from the fast edge of the tm pin, which raised the NAND outputs and tmb up
    to 0.15 V past vdd, so every gate now reads tm through an RC of a few nanoseconds.
 
@@ -448,12 +449,34 @@ Open: mux device voltage at ff_hot
    vdd set a floor near 2.0 V at ff_hot. In use the tester steps one LSB at a time.
    The ff -40 C 1.98 V crossing gives 2.043 V in the same way (doc/crossings.rst).
 
+   With the plate RC and the compensation capacitors (see the test mode notes) the figure is
+   1.904 V at tt, 1.743 V at ss_cold, 1.674 V at ss_hot and 2.033 V at ff_hot. At ff_hot the
+   plate inverter now drives 100 kΩ, and its own gate charge kicks its output 53 mV past vdd
+   (2.033 V across xplatea_n). At tt the largest is the compensation node, which out's edges
+   push 0.1 V past vdd through its capacitor (1.904 V across xcompa_r).
+
+Mux stress bench leaves out at code 0
+   In the mux_stress bench the code is stepped on clk with tm high, but in test mode the
+   sequencer takes its clock from tck, so the array never leaves code 0 (out at most 0.019 V at
+   ff_hot and 0.29 V at tt). The figures above therefore do not cover the 0 to 255 step and the
+   fall back. With tck pulsed once at 1.0125 µs to load
+   code 255 and rst_n pulsed low at 3.025 µs to return to 0 (a copy of the bench in a scratch
+   folder, not committed), out reaches 0.746 V at ff_hot and the figure is 2.037 V across the
+   compensation node and vss (xcompa_r), against 2.033 V in the bench as committed. On the mux
+   alone with a 1 ns step of 0.72 V at out (short deck, not committed), the plates, which now
+   sit behind 100 kΩ, are pushed to -0.31 V and the compensation nodes to 0.12 V past vdd,
+   against -0.06 V on the plates of the first pump. A grounded MIM capacitor on each plate and
+   compensation node with a smaller resistor kept every node within 25 mV of the rails on that
+   deck, but the compensation no longer matched (pad dip 0.27 LSB at ff_hot), and it was not
+   pursued.
+
 Mux dwell ripple
-   After the 100 µs pause, pad reads within 0.012 LSB of out at tt. Out ripples 21.6 mV peak to
-   peak (6.9 LSB) at the pump frequency, because the divider capacitors inject charge into out
-   while both boost nodes fall during the non-overlap gap, and pad ripples 1.05 LSB through the
-   switch and the 20 pF. The tester reads the mean of pad, so the ripple is printed apart from
-   the error. A smaller divider capacitor with a larger pump capacitor was not tried.
+   With the first pump, out rippled 21.6 mV peak to peak (6.9 LSB) at tt after the 100 µs pause,
+   because the divider capacitors take charge from out while both boost nodes are low during the
+   non-overlap gap, and the pad rippled 1.05 LSB. The compensation capacitors now return that
+   charge (see the test mode notes), and at ss_hot out ripples 0.61 LSB and the pad 0.21 LSB,
+   at ff_hot 1.07 LSB and 0.30 LSB. The tester reads the mean of pad, so the ripple is printed
+   apart from the error.
 
 Test mux results
    Every figure comes from the schematic, from runs of ``signoff sim signoff/pemwake.toml BENCH
@@ -462,16 +485,25 @@ Test mux results
    ==============================  ========  ========  ========  ========  ========
    Figure                          tt        ss_cold   ss_hot    ff_hot    Limit
    ==============================  ========  ========  ========  ========  ========
-   mux_stress.stress_v (V)         1.891     1.725     1.712     2.041     ≤ 1.98
-   mux_dwell.error_lsb (LSB)       0.0123    0.0005    0.0177    0.0312    ≤ 0.5
-   mux_dwell.pad_ripple_lsb        1.05      0.91      0.82      1.39
-   mux_dwell.out_ripple_lsb        6.90      4.90      5.98      8.80
-   mux_ron.ron_max_ohm (Ω)         240       302       434       264       ≤ 1000
-   mux_ron.idd_off_ua (µA)         0.00004   0.00003   0.00035   0.00056
+   mux_stress.stress_v (V)         1.904     1.743     1.674     2.033     ≤ 1.98
+   mux_dwell.error_lsb (LSB)       not run   not run   0.0008    0.0036    ≤ 0.5
+   mux_dwell.pad_ripple_lsb        not run   not run   0.21      0.30
+   mux_dwell.out_ripple_lsb        not run   not run   0.61      1.07
+   mux_ron.ron_max_ohm (Ω)         not run   not run   474       281       ≤ 1000
+   mux_ron.idd_off_ua (µA)         not run   not run   0.00035   0.00056
    ==============================  ========  ========  ========  ========  ========
 
+   These are the figures with the plate RC and the compensation capacitors. The mux_stress
+   figures come from a copy of the bench that also saves plateda, platedb, compa and compb,
+   because the measurement needs every net of every mux device. With the first pump
+   they were 1.891, 1.725, 1.712 and 2.041 V for mux_stress, 0.0123, 0.0005, 0.0177 and
+   0.0312 LSB for mux_dwell, and 240, 302, 434 and 264 Ω for mux_ron. The on-resistance rose by
+   up to 40 Ω because the gate droops for longer while both plates are low. With the delay
+   resistor back at 16 kΩ it is 457 Ω at ss_hot (mux_ron, a scratch copy, not kept).
+
    With the RC ring the macro's power-down current is 1.27 µA at ff_hot with the first bias,
-   and 2.53 µA with the held-vbp bias (powerdown bench, ff_hot, schematic), against 5 µA.
+   2.53 µA with the held-vbp bias, and 2.57 µA with the plate RC (powerdown bench, ff_hot,
+   schematic), against 5 µA.
 
 Sign-off run time
    The whole CI run on a clean clone of commit 57eda5e took 48 minutes on 8 cores (366
@@ -768,7 +800,7 @@ Test mode
 
 The testmode bench runs the macro with its synthesised sequencer. rst_n clears the register,
 clk loads code 255 with tm low, and tm rises at 100 ns with both clocks low. The pad is read at
-code 255 just before the first rising edge of tck, 0.9 µs after tm. tck then runs at 2 MHz
+code 255 just before the first rising edge of tck, 1.3 µs after tm. tck then runs at 2 MHz
 through a kit buffer: the first rising edge loads 125 and the later ones count to 129 across the
 127 to 128 carry. A second rst_n pulse in the low phase of tck clears the register (code 0 is
 read on the pad), and the next span loads 251 and counts to 255. Every code is read on the pad
@@ -776,41 +808,79 @@ read on the pad), and the next span loads 251 and counts to 255. Every code is r
 (pad at 255 - pad at 0) / 255, both from the second span and the second reset. The read times
 come from the 'testmode' schedule in ``benches/stimuli.py``.
 
+The datasheet must give 1.3 µs as the least time from the rise of tm to the first rising edge
+of tck. At ss_cold the pump needs about 1.0 µs to lift the pass gate over out at full scale
+(below), and the pad is within 0.1 LSB of its final value 1.09 µs after tm.
+
 Results of ``signoff sim signoff/pemwake.toml testmode --corner CORNER -j 1 --samples 0``, one
-run a corner, two at a time, schematic with the extracted array, maximum step 2 ns. The run time
-is from the start of ngspice to the end of the measurement:
+run a corner, up to three at a time, schematic with the extracted array, maximum step 2 ns. The
+run time is the wall time of the command:
 
 ==================================  ========  ========  ========  ========  ========
 Figure                              tt        ss_cold   ss_hot    ff_hot    Limit
 ==================================  ========  ========  ========  ========  ========
-testmode.step_error_lsb (LSB)       0.0008    0.196     0.552     0.067     ≤ 0.5
-testmode.first_read_error_lsb       0.0064    1.570     0.010     0.0014    ≤ 0.5
-testmode.out_step_error_lsb         0.0007    0.163     1.210     0.055
-testmode.lsb_mv (mV)                3.146     3.348     3.756     2.921
-run time (s)                        535       428       399       564
+testmode.step_error_lsb (LSB)       0.029     0.148     0.045     0.052     ≤ 0.5
+testmode.first_read_error_lsb       0.036     0.0028    0.034     0.0007    ≤ 0.5
+testmode.out_step_error_lsb         0.266     0.116     0.168     0.077
+testmode.lsb_mv (mV)                3.146     3.348     3.757     2.922
+run time (s)                        474       361       365       517
 ==================================  ========  ========  ========  ========  ========
 
-Open: pump glitch on the pad read at ss_hot
-   At ss_hot the reads of codes 126 and 252 fall inside a glitch of the pad, 0.46 and 0.50 LSB
-   low, and the step error is 0.552 LSB against 0.5. Every other read at that corner lies within
-   0.09 LSB of its code. Each half-cycle of the mux pump (about every 120 to 150 ns) pulls out
-   about 2.5 LSB low for a few nanoseconds, and the pad follows through the switch with a dip of
-   about 0.5 LSB that lasts about 12 ns. The ring oscillator runs freely against tck, so whether a
-   read lands in a dip depends on the corner's ring frequency. At tt the ripple period divides
-   the 500 ns of tck, and every read lands about 100 ns after a dip. The pump's ripple alone
-   decides the figure, and the fix belongs to the mux (less charge into out during the
-   non-overlap gap, or a pump that stops while the pad is read). An average of the pad over
-   100 ns before each read was checked and is not a clean read either: at ss_cold it still
-   carries the tail of the 0 to 251 step, 0.275 LSB low at code 251, so the figure stays a plain
-   read.
+Pump charge on the pad at ss_hot
+   With the first pump the reads of codes 126 and 252 at ss_hot fell inside a dip of the pad,
+   0.46 and 0.50 LSB low, and the step error was 0.552 LSB against 0.5 (testmode bench, ss_hot,
+   schematic with the extracted array). Each half-cycle of the pump pulled out about 2.5 LSB low
+   for a few nanoseconds and the pad about 0.5 LSB low for about 12 ns. The charge came from the
+   divider capacitors. While both plates are low in the non-overlap gap, the boost node that has
+   just fallen has taken about C_divide · lift from out, and the other one returns it only when
+   its plate rises. The pad follows within a nanosecond, because the switch and the 1 pF at out
+   form a much shorter time constant than the gap, so slower plate edges alone cannot remove the
+   dip. On a short deck of the mux alone (out fed from an ideal level through a res_high_po equal
+   to RL, the bench's 1 pF and 20 pF, the pad started 13 LSB below out, not committed) the dip
+   was 0.53 LSB at ss_hot and 0.85 LSB at ff_hot.
 
-Open: pad not yet connected at the first read at ss_cold
-   At ss_cold the pad sits about 13 LSB below out at the operating point and stays there until
-   about 730 ns after tm rises, because the pfet of the switch is off at V_SG = 0.85 V with its
-   well at vdd and the nfet gate stays at its floor until the pump has lifted it. The pad then
-   settles with a time constant of about 65 ns and is still 1.57 LSB low at the read 0.9 µs
-   after tm. A longer wait before the first tck edge would meet the row but lengthens the deck,
-   whose run time at ff_hot is already 564 s against the 10 minute cap, so it was not run.
+   Each plate now reaches its pump capacitor through about 100 kΩ, a ramp of a few nanoseconds,
+   and the NAND output that drives the plate inverter, the plate's complement, drives a
+   4.55 µm MIM capacitor to out through about 115 kΩ. Every plate edge is then returned on out
+   as it happens, and the gap no longer matters. The complement leads the plate by one inverter,
+   so its resistor is longer. The capacitor was trimmed on the short deck over 3.4 to 5.0 µm:
+   3.76 µm (the divider capacitor times lift/vdd) left a dip of 0.17 LSB at ff_hot, and 4.55 µm
+   leaves at most 0.03 LSB below and 0.12 LSB above the mean at every corner. The non-overlap
+   delay resistor went from about 16 kΩ to 36 kΩ so that the falling plate has nearly settled
+   before the other one rises.
+
+   ====================================================  ========  ========  ========  ========
+   Attempt (testmode bench, schematic with the array)    tt        ss_cold   ss_hot    ff_hot
+   ====================================================  ========  ========  ========  ========
+   1: plate RC and complement caps, ring at 180 kΩ       0.038     0.121     0.055     0.035
+   2: the same with the ring back at 300 kΩ (kept)       0.029     0.148     0.045     0.052
+   ====================================================  ========  ========  ========  ========
+
+   The figures are step errors in LSB. The largest at ss_cold is the read of 251, the tail of
+   the step from code 0, not the pump.
+
+Pad not yet connected at the first read at ss_cold
+   With the first pump and tck starting 0.9 µs after tm, the pad at ss_cold sat about 13 LSB
+   below out until about 730 ns after tm and was still 1.57 LSB low at the first read (testmode
+   bench, ss_cold, schematic with the extracted array). With its well at vdd the pfet of the
+   switch is off at V_SG = 0.85 V, and the nfet gate stays at its floor of vdd - V_T until the
+   pump has lifted it. The boost nodes start at vss, and each half-cycle raises the low one by
+   only the lift less a body-affected V_T of the charge switch, so the gate passes out + V_T only
+   after four or five half-cycles. A pfet three times wider did not help on the short deck.
+
+   ====================================================  ========  ========  ========  ========
+   Attempt (testmode bench, schematic with the array)    tt        ss_cold   ss_hot    ff_hot
+   ====================================================  ========  ========  ========  ========
+   1: ring at 180 kΩ a stage, tck 0.9 µs after tm        0.0023    0.087     0.052     0.033
+   2: ring at 300 kΩ, tck 1.3 µs after tm (kept)         0.036     0.0028    0.034     0.0007
+   ====================================================  ========  ========  ========  ========
+
+   The faster ring (3.3 MHz at ss_cold, 8.6 MHz at ff_hot, from mux_ron) met the row but took the
+   deck to 727 s at ff_hot, over the 10 minute mark, because the run time grows with the number
+   of pump edges and the ring's frequency spreads by 2.6 times over the corners. The ring is
+   back at about 300 kΩ a stage (2.3 MHz at ss_cold, 5.6 MHz at ff_hot), and the tester waits
+   1.3 µs. With the plate RC the deck runs faster than with the first pump even with the longer
+   wait.
 
 Maximum time step of the testmode deck
    With a maximum step of 5 ns the pad read 0.36 LSB high over the first span and 0.67 LSB high
