@@ -462,7 +462,8 @@ Mux stress bench leaves out at code 0
    fall back. With tck pulsed once at 1.0125 µs to load
    code 255 and rst_n pulsed low at 3.025 µs to return to 0 (a copy of the bench in a scratch
    folder, not committed), out reaches 0.746 V at ff_hot and the figure is 2.037 V across the
-   compensation node and vss (xcompa_r), against 2.033 V in the bench as committed. On the mux
+   compensation node and vss (xcompa_r), against 2.033 V in the bench as committed. The first
+   pump gives 2.037 V in the same copy (across plateb and vdd of xplateb_p). On the mux
    alone with a 1 ns step of 0.72 V at out (short deck, not committed), the plates, which now
    sit behind 100 kΩ, are pushed to -0.31 V and the compensation nodes to 0.12 V past vdd,
    against -0.06 V on the plates of the first pump. A grounded MIM capacitor on each plate and
