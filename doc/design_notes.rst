@@ -487,11 +487,11 @@ Test mux results
    Figure                          tt        ss_cold   ss_hot    ff_hot    Limit
    ==============================  ========  ========  ========  ========  ========
    mux_stress.stress_v (V)         1.904     1.743     1.674     2.033     ≤ 1.98
-   mux_dwell.error_lsb (LSB)       not run   not run   0.0008    0.0036    ≤ 0.5
-   mux_dwell.pad_ripple_lsb        not run   not run   0.21      0.30
-   mux_dwell.out_ripple_lsb        not run   not run   0.61      1.07
-   mux_ron.ron_max_ohm (Ω)         not run   not run   474       281       ≤ 1000
-   mux_ron.idd_off_ua (µA)         not run   not run   0.00035   0.00056
+   mux_dwell.error_lsb (LSB)       0.0003    0.0005    0.0008    0.0036    ≤ 0.5
+   mux_dwell.pad_ripple_lsb        0.20      0.23      0.21      0.30
+   mux_dwell.out_ripple_lsb        0.63      0.47      0.61      1.07
+   mux_ron.ron_max_ohm (Ω)         255       310       474       281       ≤ 1000
+   mux_ron.idd_off_ua (µA)         0.00004   0.00003   0.00035   0.00056
    ==============================  ========  ========  ========  ========  ========
 
    These are the figures with the plate RC and the compensation capacitors. The mux_stress
