@@ -815,7 +815,8 @@ of tck. At ss_cold the pump needs about 1.0 µs to lift the pass gate over out a
 
 Results of ``signoff sim signoff/pemwake.toml testmode --corner CORNER -j 1 --samples 0``, one
 run a corner, up to three at a time, schematic with the extracted array, maximum step 2 ns. The
-run time is the wall time of the command:
+run time is the wall time of the command. The ss_cold and ff_hot runs were repeated with two at
+a time and gave the same figures in 330 s and 464 s:
 
 ==================================  ========  ========  ========  ========  ========
 Figure                              tt        ss_cold   ss_hot    ff_hot    Limit
