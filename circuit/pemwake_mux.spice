@@ -56,8 +56,8 @@ xphb_na phb oscb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.121
 xphb_nb phb phad vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * non-overlap delay, an rc copy of each phase read by the other phase's nor
-* about 36 kohm and 100 fF leave a falling plate 10 to 20 ns to settle before the
-* other one rises. inverters of l 2 um here
+* about 36 kohm and 100 fF hold each rising plate back until the other plate,
+* which ramps through its rc, is down to about a tenth of vdd. inverters of l 2 um here
 * kicked their outputs 0.37 V outside vss..vdd on every edge, and the large cap
 * keeps the kick from the series pfet of the nor small.
 xphad_r pha phad vss sky130_fd_pr__res_high_po w=0.35 l=40

@@ -849,7 +849,8 @@ Pump charge on the pad at ss_hot
    3.76 µm (the divider capacitor times lift/vdd) left a dip of 0.17 LSB at ff_hot, and 4.55 µm
    leaves at most 0.03 LSB below and 0.12 LSB above the mean at every corner. The non-overlap
    delay resistor went from about 16 kΩ to 36 kΩ so that the falling plate has nearly settled
-   before the other one rises.
+   before the other one rises (on the short deck it is below a tenth of vdd 0.8 ns before the
+   other crosses a tenth of vdd at tt, 1.6 ns at ss_hot and 8 ns at ss_cold).
 
    ====================================================  ========  ========  ========  ========
    Attempt (testmode bench, schematic with the array)    tt        ss_cold   ss_hot    ff_hot
