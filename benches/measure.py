@@ -444,8 +444,17 @@ def device_stress(data, devices, column_of):
     return worst
 
 
+# out must really make the large swing whose fall the pump has to follow
+STRESS_OUT_HIGH = 0.6
+STRESS_OUT_LOW = 0.05
+
+
 def bench_mux_stress(directory):
     data = load(directory / "mux_stress.dat")
+    out = column(data, "v(out)")
+    if np.max(out) < STRESS_OUT_HIGH or out[-1] > STRESS_OUT_LOW:
+        raise MeasureError(f"out reached {np.max(out):.3f} V and ended at {out[-1]:.3f} V: "
+                           "it did not step up to full scale and back to 0")
     ports, devices = subckt_devices(MUX_NETLIST, "pemwake_mux")
     if ports != MUX_PORTS:
         raise MeasureError(f"pemwake_mux ports are {' '.join(ports)}, the bench wires {' '.join(MUX_PORTS)}")
@@ -462,7 +471,7 @@ def bench_mux_stress(directory):
         volts, device, pair = device_stress(data, group, column_of)
         print(f"measure mux_stress: {key} {volts:.4f} V across {pair[0]} and {pair[1]} of {device}", file=sys.stderr)
         figures[key] = volts
-    figures["out_max_v"] = float(np.max(column(data, "v(out)")))
+    figures["out_max_v"] = float(np.max(out))
     return figures
 
 

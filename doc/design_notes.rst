@@ -471,6 +471,13 @@ Mux stress bench leaves out at code 0
    deck, but the compensation no longer matched (pad dip 0.27 LSB at ff_hot), and it was not
    pursued.
 
+   The bench now steps out in that way. rst_n is also pulsed low before tm rises, so the
+   sequencer's load flag starts cleared and the first tck edge loads 255 whatever the flops
+   powered up to, and the measurement fails when out does not reach 0.6 V and return below
+   0.05 V. Out reaches 0.746 V at ff_hot and 0.803 V at tt, and the figure is 2.037 V at ff_hot
+   and 1.904 V at tt (mux_stress bench, ff_hot and tt, schematic with the extracted array,
+   after the merge of the plate RC).
+
 Mux dwell ripple
    With the first pump, out rippled 21.6 mV peak to peak (6.9 LSB) at tt after the 100 µs pause,
    because the divider capacitors take charge from out while both boost nodes are low during the

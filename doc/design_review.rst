@@ -116,8 +116,9 @@ Second review
        tester that dwells on a code reads it wrongly.
      - The bootstrap is refreshed from an oscillator inside the mux that runs while tm is high,
        so neither tck nor clk has to run.
-     - ``mux_ron`` bench with no clock at all; the dwell case of the ``testmode`` bench is *not
-       built yet*.
+     - ``mux_ron`` bench with no clock at all; the ``testmode`` bench reads code 255 on the
+       pad after tm rises and before the first tck edge (``testmode_first_read`` row, every
+       corner); ``mux_dwell`` holds the 100 µs pause on the mux alone.
    * - R2.4
      - medium
      - After a 50 ns sleep the reference chain is still settled, so a window that ends on the
@@ -196,7 +197,8 @@ runs and R3.4 to R3.8 from the reading.
      - medium
      - A 100 µs dwell in the macro's testmode deck runs past the 10 minute cap.
      - The dwell runs on pemwake_mux alone.
-     - ``mux_dwell`` row at every corner.
+     - ``mux_dwell`` row at every corner; ``testmode`` (two spans and the first read) on the
+       macro at every corner, 330 to 474 s a corner.
 
 Review of the held vbp
 ----------------------

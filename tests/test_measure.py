@@ -280,7 +280,8 @@ xinv tmb tm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=
 
 def stress_record(path, gate, extra=None):
     time = np.linspace(0, 1e-6, 11)
-    columns = {"time": time, "v(out)": np.full(11, 0.8), "v(pad)": np.full(11, 0.78),
+    out = np.array([0, 0, 0.8, 0.8, 0.8, 0.8, 0.8, 0.8, 0, 0, 0])
+    columns = {"time": time, "v(out)": out, "v(pad)": 0.98 * out,
                "v(tm)": np.full(11, 1.8), "v(vdd)": np.full(11, 1.8), "v(vss)": np.zeros(11),
                "v(xdut.xcore.xmux.gate)": gate, "v(xdut.xcore.xmux.tmb)": np.zeros(11)}
     columns.update(extra or {})
@@ -354,6 +355,16 @@ def test_mux_stress_takes_the_worst_sign_in_either_order(tmp_path, monkeypatch, 
     # gate below tm (1.8 V) by 1.8 - low, or above vss by high
     expected = max(1.8 - low, high, abs(low))
     assert measure.bench_mux_stress(tmp_path)["stress_v"] == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("out", [np.full(11, 0.02), np.full(11, 0.8)])
+def test_mux_stress_fails_when_out_does_not_step_up_and_back(tmp_path, monkeypatch, out):
+    netlist = tmp_path / "mux.spice"
+    netlist.write_text(STRESS_NETLIST)
+    monkeypatch.setattr(measure, "MUX_NETLIST", netlist)
+    stress_record(tmp_path / "mux_stress.dat", np.full(11, 1.9), {"v(out)": out})
+    with pytest.raises(measure.MeasureError):
+        measure.bench_mux_stress(tmp_path)
 
 
 def test_mux_stress_fails_on_a_missing_node(tmp_path, monkeypatch):
