@@ -803,6 +803,14 @@ Model DNL against the transistors
    resistance of the cells at different segment voltages and the reading time of the linearity
    bench. Until it is found the model's DNL yield is likely optimistic.
 
+   The segment weights of the worst sample (sample 19 of that run) were then taken from its
+   transfer. Every thermometer segment lies within 0.15 LSB of 16. The four binary segments
+   together are 0.25 LSB short of 15 (b3 alone 0.14 LSB short), so every major carry of that sample shows +0.22 to +0.40 LSB,
+   and the largest, 239 to 240, adds t14's +0.15 LSB. With σ 1.74% the spread of a 16-unit
+   segment against the 15 binary units is about 0.095 LSB, so the sample is a 4σ event for the
+   model. One sample cannot tell a tail from a missing term, and the median of the 20 samples'
+   worst |DNL| agrees with the model (0.19 against 0.17 LSB).
+
 Test mode
 ---------
 
