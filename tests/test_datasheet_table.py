@@ -25,7 +25,7 @@ def test_least_typical_and_greatest(tmp_path):
     path = write(tmp_path, "wakeup,ss_hot,107.2,ns,schematic\nwakeup,tt,81.1,ns,schematic\n"
                            "wakeup,ss_cold,33.4,ns,schematic\n")
     text, missing = datasheet_table.table(ROWS[:1], datasheet_table.read_values(path), "run")
-    assert "     - 33.4\n     - 81.1\n     - 107.2\n     - ≤ 200\n     - ns\n     - transistors\n" in text
+    assert "     - 33.4\n     - 81.1\n     - 107.2\n     - ≤ 200\n     - ns\n     - ngspice: schematic, extracted array\n" in text
     assert missing == []
 
 
@@ -61,7 +61,9 @@ def test_rows_come_from_the_configuration_and_its_limits():
     assert names.index("wakeup") < names.index("burst_hold")
 
 
-def test_source_names_the_model_and_the_logic_tools():
-    assert datasheet_table.source({"figure": "model.noise_error_pct"}) == "model"
-    assert datasheet_table.source({"figure": "flow.hold_slack_ns"}) == "OpenROAD flow"
-    assert datasheet_table.source({"figure": "noise.noise_uvrms"}) == "transistors"
+def test_source_names_the_netlist_or_the_tool():
+    decks = datasheet_table.read_decks()
+    assert datasheet_table.source({"figure": "wakeup.wakeup_ns"}, decks) == "ngspice: schematic, extracted array"
+    assert datasheet_table.source({"figure": "burst_hold.error_lsb"}, decks) == "ngspice: schematic"
+    assert datasheet_table.source({"figure": "model.noise_error_pct"}, decks) == "model"
+    assert datasheet_table.source({"figure": "flow.setup_slack_ns"}, decks) == "OpenROAD flow"
