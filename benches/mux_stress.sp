@@ -39,6 +39,7 @@ save v(out) v(pad) v(tm) v(vdd) v(vss)
 + v(xdut.xcore.xmux.plateb1_m) v(xdut.xcore.xmux.plateb) v(xdut.xcore.xmux.boosta) v(xdut.xcore.xmux.boostb)
 + v(xdut.xcore.xmux.offg_m) v(xdut.xcore.xmux.offa_m) v(xdut.xcore.xmux.offb_m)
 + v(xdut.xcore.xmux.plateda) v(xdut.xcore.xmux.platedb) v(xdut.xcore.xmux.compa) v(xdut.xcore.xmux.compb)
++ v(xdut.xcore.xmux.compda) v(xdut.xcore.xmux.compdb) v(xdut.xcore.xmux.compda_m) v(xdut.xcore.xmux.compdb_m)
 run
 set wr_singlescale
 set wr_vecnames
@@ -52,5 +53,6 @@ wrdata mux_stress.dat v(out) v(pad) v(tm) v(vdd) v(vss)
 + v(xdut.xcore.xmux.plateb1_m) v(xdut.xcore.xmux.plateb) v(xdut.xcore.xmux.boosta) v(xdut.xcore.xmux.boostb)
 + v(xdut.xcore.xmux.offg_m) v(xdut.xcore.xmux.offa_m) v(xdut.xcore.xmux.offb_m)
 + v(xdut.xcore.xmux.plateda) v(xdut.xcore.xmux.platedb) v(xdut.xcore.xmux.compa) v(xdut.xcore.xmux.compb)
++ v(xdut.xcore.xmux.compda) v(xdut.xcore.xmux.compdb) v(xdut.xcore.xmux.compda_m) v(xdut.xcore.xmux.compdb_m)
 .endc
 .end

@@ -86,15 +86,37 @@ xplateb_p platedb plateb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0
 * each plate reaches its pump cap through about 100 kohm, a ramp of a few ns.
 * the divider caps pull out low for the whole non-overlap gap, about 0.5 LSB on
 * the pad at ss_hot, so a cap from the complement of each plate returns that
-* charge edge for edge. the complement leads by one inverter, so its resistor is
+* charge edge for edge. the complement leads by one gate, so its resistor is
 * longer to line the ramps up. the cap was trimmed on the mux alone for the
 * least pad ripple at ss_hot and ff_hot.
 xplatea_r plateda platea vss sky130_fd_pr__res_high_po w=0.35 l=110
 xplateb_r platedb plateb vss sky130_fd_pr__res_high_po w=0.35 l=110
-xcompa_r platea1 compa vss sky130_fd_pr__res_high_po w=0.35 l=125
-xcompb_r plateb1 compb vss sky130_fd_pr__res_high_po w=0.35 l=125
+xcompa_r compda compa vss sky130_fd_pr__res_high_po w=0.35 l=125
+xcompb_r compdb compb vss sky130_fd_pr__res_high_po w=0.35 l=125
 xcompa compa out sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
 xcompb compb out sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
+
+* complement drivers
+* a nor of the phase and tmb is the plate's complement in test mode and rests
+* low while tm is low, where a small nfet holds each compensation node at vss.
+* resting on its ramp resistor alone, each cap hung an rc of about 6 ns on
+* out, and that tail stretched the full-scale step to 30.7 ns at ss_hot. a
+* clamp to vdd, which the nand's high rest would need, saw vdd across it when
+* out's fall pushed the node below vss in test mode.
+* the series pfets are twice as wide as the nand's single pullup, for the same
+* edge, and the one on tmb sits at vdd so their middle node stays at vdd in
+* test mode.
+xcompda_pa compda_m tmb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcompda_pb compda pha compda_m vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcompda_na compda pha vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcompda_nb compda tmb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcompdb_pa compdb_m tmb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcompdb_pb compdb phb compdb_m vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcompdb_na compdb phb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcompdb_nb compdb tmb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* a few kohm against the 45 fF cap, so the cap is plain load on out
+xcompa_off compa tmb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcompb_off compb tmb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * cross-coupled pump referenced to out
 * boosta and boostb swing between out and out + lift, and the pfet pair passes

@@ -908,3 +908,34 @@ Maximum time step of the testmode deck
    0.0008, first read 0.0064 LSB) and the run takes 535 s, so the deck uses 2 ns. About 2,800 of
    the 5,660 time points sit at the pump's and the clocks' edges, so a larger maximum step
    cannot shorten the run much further.
+
+Compensation capacitors slowed the full-scale step
+   The CI run of commit f2708c2 failed the settling row: 30.7 ns at ss_hot and 25.1 ns at
+   ss_cold against 25 ns (step bench, schematic with the extracted array), where the run of
+   e43a934, before the compensation capacitors, read 23.0 ns. With tm low each compensation
+   node rested at vdd through its ramp resistor of about 115 kΩ alone, so each 45 fF capacitor
+   hung an RC of about 6 ns on out. A full-scale step kicked the node and its recharge left a
+   tail on out of about 2 mV (one LSB is 3.8 mV at ss_hot) 30 ns after the clock edge.
+
+   ======================================================================  ========  ========  ==========  ===========
+   Attempt (one bench at one corner, schematic with the extracted array)   step      step      mux_stress  testmode
+                                                                           ss_hot    ss_cold   ff_hot      ss_hot
+   ======================================================================  ========  ========  ==========  ===========
+   before: compensation node on its resistor alone                         30.7 ns   25.1 ns   2.037 V     0.045 LSB
+   1: pfet from each node to vdd, on while tm is low                       24.0 ns   not run   2.097 V     not run
+   2: NOR of the phase and tmb drives the resistor, nfet to vss (kept)     23.8 ns   16.9 ns   2.040 V     0.119 LSB
+   ======================================================================  ========  ========  ==========  ===========
+
+   The figures come from ``signoff sim signoff/pemwake.toml BENCH --corner CORNER -j 1``, and
+   the 'before' column from the CI run of f2708c2 and, for testmode, the test mux results above.
+   The first attempt met the settling row, but out's fall from 255 to 0 in test mode pushes
+   the compensation node 0.12 V below vss, and the pfet then had 2.097 V between that node and
+   vdd. In the kept circuit the node rests at vss in normal mode, so the clamp is an nfet to
+   vss and sees the same pair as the resistor's body, and the complement comes from a NOR of
+   the phase and tmb, which rests low, in place of the plate NAND, which rests high. The largest
+   mux stress is again the plate inverter's own kick (2.040 V across plateda and vss of
+   xplatea_n at ff_hot, against 2.033 V on that pair before; the open row stays open). In test
+   mode the complement now rises from vss when tm rises while the plates stay low, a single
+   step of about 7 LSB on out that has decayed long before the first read. The testmode step
+   error at ss_hot rose from 0.045 to 0.119 LSB and its first read from 0.034 to 0.062 LSB,
+   against 0.5 LSB.
