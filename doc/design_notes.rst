@@ -939,3 +939,9 @@ Compensation capacitors slowed the full-scale step
    step of about 7 LSB on out that has decayed long before the first read. The testmode step
    error at ss_hot rose from 0.045 to 0.119 LSB and its first read from 0.034 to 0.062 LSB,
    against 0.5 LSB.
+
+   The CI run of commit f3e39a1, with this change, read settling 23.8 ns at ss_hot and 16.9 ns at
+   ss_cold, and mux_stress 1.923 V at tt, 1.771 V at ss_cold, 1.791 V at ss_hot (both across
+   compa and vss, against 1.904 and 1.674 V before) and 2.040 V at ff_hot. Driven from the NOR,
+   the compensation node overshoots vdd by 19 mV more at tt and 117 mV more at ss_hot than it
+   did from the NAND. Both stay below 1.98 V, and the cause was not looked for.

@@ -56,13 +56,14 @@ def netlists(run, row):
 
 
 def model_yield(run, log):
-    """The model's DNL yield (figure model.dnl_yield_pct) from the model bench's own output."""
-    for path in sorted(run.glob("model/*/post.log")):
+    """The model's DNL yield (figure model.dnl_yield_pct) from the model bench's own output.
+    The model bench is a command bench, and signoff keeps what it printed in command.log."""
+    for path in sorted(run.glob("model/*/command.log")):
         match = re.search(r"^dnl_yield_pct = (\S+)$", path.read_text(), re.MULTILINE)
         if match:
             log.append(path)
             return float(match.group(1))
-    return None
+    raise PlotError(f"no dnl_yield_pct in a model/*/command.log under {run}")
 
 
 def save(figure, out, name, log):
@@ -92,8 +93,7 @@ def linearity(run, out, log):
     dnl = np.diff(volts) / lsb - 1.0
     inl = (volts - volts[0]) / lsb - np.arange(measure.CODES + 1)
     number = name.rsplit("_", 1)[-1]
-    found = model_yield(run, log)
-    yield_text = f"model DNL yield {found:.1f}%" if found is not None else "model yield not in this run"
+    yield_text = f"model DNL yield {model_yield(run, log):.1f}% (the model, 10,000 samples)"
 
     figure, axes = plt.subplots(1, 3, figsize=SIZE)
     codes = np.arange(measure.CODES + 1)

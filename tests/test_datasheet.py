@@ -1,6 +1,8 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import datasheet_plots  # noqa: E402
@@ -18,9 +20,18 @@ def test_a_missing_run_folder_fails(tmp_path):
 
 def test_model_yield_from_the_model_bench(tmp_path):
     log = []
-    assert datasheet_plots.model_yield(tmp_path, log) is None
+    with pytest.raises(datasheet_plots.PlotError):
+        datasheet_plots.model_yield(tmp_path, log)
     folder = tmp_path / "model" / "tt"
     folder.mkdir(parents=True)
-    (folder / "post.log").write_text("noise_error_pct = 3.2\ndnl_yield_pct = 97.5\n")
+    (folder / "command.log").write_text("noise_error_pct = 3.2\ndnl_yield_pct = 97.5\n")
     assert datasheet_plots.model_yield(tmp_path, log) == 97.5
-    assert log == [folder / "post.log"]
+    assert log == [folder / "command.log"]
+
+
+def test_a_model_log_without_the_yield_fails(tmp_path):
+    folder = tmp_path / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("noise_error_pct = 3.2\n")
+    with pytest.raises(datasheet_plots.PlotError):
+        datasheet_plots.model_yield(tmp_path, [])

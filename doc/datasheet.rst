@@ -1,0 +1,278 @@
+Pemwake datasheet
+=================
+
+Pemwake is an 8-bit current-steering DAC hard macro on sky130 that sets the trip threshold of a
+processor core's supply-droop detector. It is powered down with the core and wakes to within half
+an LSB of its output in under 200 ns. A PMOS cascode array of 255 unit cells of 2.25 µA is
+steered between a 1.4 kΩ res_high_po output load and a matched dummy load, so the supply current
+does not depend on the code, and the output spans 0 to 0.8 V at tt into the detector's 1 pF
+input. A test mode connects the output to an analog pad through a bootstrapped transmission gate
+while a sequencer steps the code on the tester's clock.
+
+Function
+--------
+
+The code is registered on the rising edge of clk and reaches the output on the falling edge,
+because the segment drivers are latches that are transparent while the internal clock dclk is
+low. The upper four bits drive 15 thermometer segments of 16 units and the lower four bits drive
+binary segments of 8, 4, 2 and 1 units. The output is
+
+   out = RL · I_unit · code
+
+with RL = 1.4 kΩ and I_unit = 2.25 µA at tt, so one LSB is 3.15 mV (full scale 0.802 V at
+tt). Full scale follows the res_high_po corner and spans 0.745 V (ff_hot) to 0.958 V (ss_hot)
+(wakeup bench of the run named under Electrical characteristics). The spread is
+process, not mismatch, and the detector is expected to be trimmed against it.
+
+The bias generator holds the array's gate line vbp on its own capacitance through power-down.
+pd high pulls the cascode gate line vbc to vdd, which turns the array off, while vbp stays at its
+operating voltage. When pd falls only vbc has to move, and a boost copy of its branch lands it
+within tens of nanoseconds. The matched reference chain restarts behind the isolated vbp, and is
+joined to it again 1.4 to 1.5 µs after wake-up through a bypass that is released in two steps.
+A 5.3 MΩ res_high_po filter then keeps the reference chain's noise off the output.
+
+Block diagram
+-------------
+
+::
+
+    iref ──► pemwake_bias ──vbp,vbc──► pemwake_array (255 unit cells, 15 × 16 + 8 + 4 + 2 + 1)
+    pd   ──►  (held vbp, vbc boost           │ 19 segments
+              on wake-up and power-on)       ▼
+    clk, tck, tm, rst_n ─► pemwake_logic ──► 19 pemwake_driver ──► 19 pemwake_switch
+    code[7:0] ──────────►  (register, sequencer,      dclk                │ out    │ dump
+                            clock mux, decoder)         pemwake_load: RL ◄┘  RD ◄──┘
+                                    out (1 pF detector) ──► pemwake_mux ──► pad (20 pF tester)
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 22 56
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     - supply and ground
+   * - iref
+     - in
+     - 10 µA
+     - reference current, sunk from the pin by the chip's reference
+   * - pd
+     - in
+     - CMOS
+     - 1 powers the macro down; wake-up starts on the falling edge
+   * - clk
+     - in
+     - CMOS, up to 40 MHz
+     - code is registered on the rising edge and reaches out on the falling edge
+   * - code[7:0]
+     - in
+     - CMOS
+     - the output code; in test mode, the start code
+   * - tm
+     - in
+     - CMOS
+     - 1 selects test mode: the pad is connected, tck clocks the sequencer; changed only while
+       clk and tck are both low
+   * - tck
+     - in
+     - CMOS, up to 2 MHz, may stop
+     - tester clock; the sequencer moves on the rising edge and out on the falling edge
+   * - rst_n
+     - in
+     - CMOS
+     - asynchronous reset of every flop of the logic; the register goes to code 0
+   * - out
+     - out
+     - 0 to 0.8 V at tt
+     - to the detector's 1 pF input
+   * - pad
+     - out
+     - as out
+     - to the analog test pad, 20 pF tester load
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Parameter
+     - Range
+     - Note
+   * - Supply vdd
+     - 1.62 to 1.98 V
+     - single supply for the analog core and the logic
+   * - Junction temperature
+     - −40 to 125 °C
+     -
+   * - Reference current iref
+     - 10 µA
+     - sunk from the pin, compliance down to about 0.3 V
+   * - Load on out
+     - 1 pF
+     - the detector's input
+   * - Load on pad
+     - 20 pF
+     - tester
+   * - clk
+     - up to 40 MHz
+     -
+   * - tck
+     - up to 2 MHz
+     - may stop for any time
+
+The corners of the characteristics below are tt (27 °C, 1.8 V), ss_cold (−40 °C, 1.62 V),
+ss_hot (125 °C, 1.62 V) and ff_hot (125 °C, 1.98 V), with the resistor and capacitor corners of
+the kit that go with each (high at ss, low at ff).
+
+Electrical characteristics
+--------------------------
+
+Every figure in this section comes from one CI run of commit f3e39a1 on a clean clone
+(``CI=true HOME=$(mktemp -d) bash .ci/run``, 45 minutes on 8 cores on 25 December 2026), whose
+verdict was SIGNOFF OPEN with one open row, mux_stress. Min and Max are taken over the corners
+and mismatch samples that the row runs, and Typ is the figure at tt, or the median of the tt
+samples; a row run at one corner gives that corner's figure. The Source column says what made
+each figure. "ngspice: schematic, extracted array" is a deck of the whole core, in which the
+array is Magic's C-only extraction of its drawn layout and every other block is its schematic
+with estimated wire loads. "ngspice: schematic" is a deck of one or two blocks on their
+schematics. "model" is the Python model of ``model/pemwake_model.py``, its inputs simulated in
+the same run. The logic rows come from Icarus (on the RTL, and on the synthesised netlist for
+the reset row) and from the stock OpenROAD flow. The table lists the rows of the specification
+and the project's own rows (headroom, startup_late and those after it), whose limits are the
+project's.
+
+.. include:: datasheet_figures.rst
+
+Three rows were not met in that run:
+
+* mux_stress, a row of the project's own: the largest voltage across two terminals of a test
+  mux device is 2.040 V at ff_hot against 1.98 V, across the output of a plate inverter
+  (xplatea_n) and vss, where the inverter's own gate charge kicks its output past vdd. The
+  supply itself is 1.98 V at ff_hot, so the row leaves no room for any node that leaves the
+  rails. Three attempts are recorded in the design notes, and the row stays open.
+* The stretch wake-up of 100 ns: 106.9 ns at ss_hot (81.6 ns at tt). The 200 ns limit is met.
+* The stretch DNL of 0.3 LSB: 0.400 LSB in the worst of the 20 samples at tt, and 2 of the 20
+  samples above 0.3 LSB. The 0.5 LSB limit is met.
+
+Timing
+------
+
+clk and code
+   code is set up at least 20 ns before the rising edge of clk that registers it and held
+   0 ns after it. These are the input budgets of the logic's flow constraints (code may change
+   from 0 to 5 ns after a rising edge, 20% of the 25 ns period), which the routed logic meets
+   at the slow and fast corners with a 5% derate (setup slack 7.87 ns, hold slack 0.237 ns). The
+   output starts to move on the falling edge of clk and settles to 0.5 LSB of a full-scale step
+   within 23.9 ns of it at worst (step bench, ss_hot).
+
+pd
+   The output is within 0.5 LSB of its value at full scale 200 ns after pd falls, after any
+   sleep up to 1 ms. The reference chain is joined to the held vbp 1.43 µs (ff_hot) to 1.52 µs
+   (tt) after pd falls, and an awake period shorter than that leaves vbp held without a
+   refresh. vbp droops by 0.025 mV over a 1 ms sleep at ff_hot, which leaves the output
+   0.054 LSB off at full scale (bias_hold bench), so by extrapolation a sleep of about 10 ms or
+   more can leave the output off by more than 0.5 LSB until the join. Only the 1 ms sleep is
+   simulated. Eight 300 ns sleeps in a row, each after 600 ns awake and so without a join,
+   leave the output at most 0.110 LSB off (burst_hold bench, ss_hot).
+
+rst_n
+   rst_n is asynchronous. While it is low the register holds code 0, and the output follows
+   on the next falling edge of dclk, or at once while dclk is low. rst_n must rise while clk
+   and tck are low.
+
+tm and tck
+   tm changes only while clk and tck are both low, because the clock mux has no glitch filter.
+   The sequencer moves on the rising edge of tck and out on the falling edge, so the pad holds
+   a code from one falling edge of tck to the next and is read just before the falling edge.
+   The first rising edge of tck comes at least 1.3 µs after tm rises, the time the mux's pump
+   needs to lift the pass gate over out at ss_cold. The testmode bench reads the pad at code
+   255 just before that edge, within 0.112 LSB of the same code read later in the run, at
+   every corner.
+
+Wake-up sequence
+----------------
+
+1. pd rises. The filter switches open, vbc is pulled to vdd and the array stops, and out
+   falls to 0 V. vbp keeps its operating voltage.
+2. pd falls. A boost copy of the vbc branch, ten times wider, drives vbc for a window set by
+   a timer in the bias generator, and the output reaches 0.5 LSB of its final value in 34 to
+   107 ns over the corners (wakeup bench).
+3. The reference chain restarts from the rails behind the isolated vbp and comes within 0.2%
+   of its final currents in 0.76 µs (tt) to 0.91 µs (ff_hot) (bias_hold bench).
+4. 1.4 to 1.5 µs after pd fell, the chain is joined to vbp through a wide and a narrow bypass
+   switch, which open in turn about 300 ns apart. The release leaves a step of 0.060 to
+   0.072 LSB on out (wakeup bench).
+
+At power-on a supply-ready detector holds the bypass closed until the supply has settled, so vbp
+is charged from the reference chain and not held at a wrong value.
+
+Test-mode sequence
+------------------
+
+The production tester steps every code onto the pad as follows.
+
+1. With tm, clk and tck low, rst_n is pulsed low. The register and the sequencer's load flag
+   are cleared, and out goes to code 0.
+2. code is set to the start code.
+3. tm is raised with clk and tck low. The pad is connected to out, and the mux's oscillator
+   starts lifting the pass gate.
+4. After the wait given under Timing, each rising edge of tck moves the sequencer: the first
+   one after rst_n rose loads the start code, and each later one adds one, wrapping from 255
+   to 0. The pad is read before each falling edge of tck.
+5. tm is lowered with clk and tck low.
+
+Only rst_n clears the load flag. A return to test mode without a rst_n pulse goes on counting
+from the code in the register, so the tester pulses rst_n before each entry. The mux keeps its
+pass gate lifted from its own oscillator, so tck can stop on any code for any time (the
+mux_dwell row of the table above reads the pad against out after 100 µs with no clock, within
+0.003 LSB).
+
+Area
+----
+
+The array is drawn. Its 255 unit cells and one dummy fill a 16 × 16 core, placed so that every
+segment but b0 has its centroid at the centre, inside a ring of 68 dummies. It measures
+99.1 µm × 93.1 µm (9,226 µm², the GDS that ``layout/pemwake_array.py`` drew in the run). In the
+same run it was clean in Magic and KLayout DRC and matched its schematic in netgen LVS
+(``signoff run signoff/pemwake_array.toml``, SIGNOFF PASS). The logic, placed and routed by the
+stock OpenROAD flow in the same run, has a die of 2,806 µm² and a core of 1,942 µm² with
+1,264 µm² of cells (65% of the core), of which 601 µm² are the 60 buffers that the flow added
+to meet the hold budget. The bias generator, drivers, switches, load and mux are not drawn yet,
+so the macro's area is not known.
+
+Plots
+-----
+
+The first four plots are drawn by ``scripts/datasheet_plots.py`` (``make datasheet``) from the
+data of the CI run of commit f3e39a1. The layout is rendered from the GDS that
+``layout/pemwake_array.py`` draws (``make doc/pemwake_array.png``).
+
+.. figure:: pemwake_linearity.png
+
+   Transfer, DNL and INL of the mismatch sample with the largest DNL (linearity bench, tt),
+   with the model's DNL yield over 10,000 samples from the same run.
+
+.. figure:: pemwake_wakeup.png
+
+   Wake-up at code 255 after a 1 ms sleep at every corner (wakeup bench).
+
+.. figure:: pemwake_step.png
+
+   Full-scale step at every corner (step bench).
+
+.. figure:: pemwake_noise.png
+
+   Output noise density at mid-scale (noise bench, tt at 27 and 125 °C).
+
+.. figure:: pemwake_array.png
+
+   Layout of the array.

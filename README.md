@@ -45,57 +45,70 @@ at ff_hot (bias_hold bench).
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit e43a934 on a clean clone (41 minutes on
-8 cores, verdict SIGNOFF OPEN), at the corners tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V), ss_hot
-(125 C, 1.62 V) and ff_hot (125 C, 1.98 V), with resistor and capacitor corners as in
-`signoff/pemwake.limits.toml`. The array is its extracted layout (C-only extraction of
-`layout/pemwake_array.py`), and every other block is its schematic with estimated wire loads.
-"Worst" is the worst corner or sample.
+`doc/datasheet.rst` is the reference manual: ports, operating conditions, the table of
+characteristics with minimum, typical and maximum, timing, the wake-up and test-mode sequences,
+area and plots. Every figure below comes from one `.ci/run` of commit f3e39a1 on a clean clone
+(45 minutes on 8 cores, verdict SIGNOFF OPEN with one open row, mux_stress), at the corners tt
+(27 C, 1.8 V), ss_cold (-40 C, 1.62 V), ss_hot (125 C, 1.62 V) and ff_hot (125 C, 1.98 V),
+with resistor and capacitor corners as in `signoff/pemwake.limits.toml`. In the decks of the
+whole core the array is its extracted layout (C-only extraction of `layout/pemwake_array.py`),
+and every other block is its schematic with estimated wire loads. "Worst" is the worst corner
+or sample.
 
 | Row | Limit | Worst | Where | Best |
 |---|---|---|---|---|
-| Wake-up to 0.5 LSB at code 255 | ≤ 200 ns | 107.2 ns | ss_hot | 33.4 ns (ss_cold) |
-| Full-scale step settling to 0.5 LSB | ≤ 25 ns | 23.0 ns | ss_hot | 12.3 ns |
+| Wake-up to 0.5 LSB at code 255 | ≤ 200 ns | 106.9 ns | ss_hot | 34.1 ns (ss_cold) |
+| Full-scale step settling to 0.5 LSB | ≤ 25 ns | 23.8 ns | ss_hot | 12.8 ns (ff_hot) |
 | DNL, 20 mismatch samples | ≤ 0.5 LSB | 0.40 LSB | tt | 0.13 LSB |
 | End-point INL, 20 mismatch samples | ≤ 1.0 LSB | 0.38 LSB | tt | 0.16 LSB |
-| Mid-scale noise, 1 kHz to 1 GHz | ≤ 200 µV | 141.9 µV | tt, 125 C | 128.1 µV (27 C) |
-| Active power, 40 MHz, codes 0 and 255 | ≤ 2.0 mW | 1.61 mW | tt | |
-| Power-down current | ≤ 5 µA | 2.53 µA | ff_hot | |
+| Mid-scale noise, 1 kHz to 1 GHz | ≤ 200 µV | 138.8 µV | tt, 125 C | 125.3 µV (27 C) |
+| Active power, 40 MHz, codes 0 and 255 | ≤ 2.0 mW | 1.62 mW | tt | |
+| Power-down current | ≤ 5 µA | 2.57 µA | ff_hot | |
 | Full scale | 0.76 to 0.84 V | 0.802 V | tt | |
-| Transfer error, every thermometer carry | ≤ 0.5 LSB | 0.103 LSB | ss_hot | 0.029 LSB |
-| Phase margin of the bias loops | ≥ 60° | 68.0° | ff_hot | 70.7° |
-| Start-up error 1 µs after the supply ramp | ≤ 0.5 LSB | 0.21 LSB | ss_hot | 0.013 LSB |
-| Test mode step error | ≤ 0.5 LSB | not built | | |
-| Stretch: wake-up | ≤ 100 ns | 107.2 ns, missed | ss_hot | 33.4 ns |
-| Stretch: DNL | ≤ 0.3 LSB | 0.40 LSB, missed | tt | |
+| Transfer error, every thermometer carry | ≤ 0.5 LSB | 0.104 LSB | ss_hot | 0.029 LSB (tt) |
+| Test mode step error on the pad, tck at 2 MHz | ≤ 0.5 LSB | 0.149 LSB | ss_cold | 0.031 LSB (tt) |
+| Phase margin of the bias loops | ≥ 60° | 68.0° | ff_hot | 70.7° (ss_cold) |
+| Start-up error 1 µs after the supply ramp | ≤ 0.5 LSB | 0.21 LSB | ss_hot | 0.013 LSB (ss_cold) |
+| Model against transistors, mid-scale noise | ≤ 15% | 4.4% | tt | |
+| Sequencer bench failures (Icarus, 256 codes) | 0 | 0 | | |
+| Outputs unknown after reset (Icarus, RTL and netlist) | 0 | 0 | | |
+| Logic flow: routing and DRC violations | 0 | 0 | | |
+| Logic flow: setup slack, slow and fast corners | ≥ 0 ns | 7.87 ns | | |
+| Logic flow: hold slack, slow and fast corners | ≥ 0 ns | 0.237 ns | | |
+| Stretch: wake-up | ≤ 100 ns | 106.9 ns, missed | ss_hot | 34.1 ns |
+| Stretch: DNL | ≤ 0.3 LSB | 0.40 LSB, missed | tt | 0.13 LSB |
 
 Rows of the project's own, in the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Wake-up after a 10 µs sleep, 20 mismatch samples at tt | ≤ 200 ns | 93.3 ns | tt |
-| The same, 20 mismatch samples at ss_hot | ≤ 200 ns | 110.0 ns | ss_hot |
-| Full scale under mismatch, σ/mean of 20 samples | ≤ 1% | 0.91% | tt |
-| Step on out when the vbp filter bypass is released | ≤ 0.1 LSB | 0.071 LSB | ff_hot |
-| Reference chain settled before the join, after a 1 ms sleep | ≥ 0 ns | 521 ns | ff_hot |
-| Held output after eight short sleeps without a join | ≤ 0.5 LSB | 0.75 LSB, missed | ss_hot |
 | Saturation margin of source, cascode and bias sinks | ≥ 50 mV | 50.2 mV | ss_cold |
 | Start-up error 1 µs after pd is released late | ≤ 0.5 LSB | 0.49 LSB | ss_hot |
 | Static error with each segment added in turn | ≤ 0.5 LSB | 0.042 LSB | ss_hot |
-| Driver latch hold margin | ≥ 100 ps | 270 ps | ff_hot |
-| Clock edge to steering-pair crossing | ≤ 1.5 ns | 0.59 ns | ss_cold |
-| Test mux on-resistance, 0 to 1 V | ≤ 1 kΩ | 434 Ω | ss_hot |
-| Largest voltage across a test mux device, 0 to 255 and back | ≤ 1.98 V | 2.034 V, missed | ff_hot |
-| Pad against out after a 100 µs pause with no clock | ≤ 0.5 LSB | 0.031 LSB | ff_hot |
+| Driver latch hold margin | ≥ 100 ps | 498 ps | ff_hot |
+| Clock edge to steering-pair crossing | ≤ 1.5 ns | 0.60 ns | ss_cold |
+| Test mux on-resistance, 0 to 1 V | ≤ 1 kΩ | 475 Ω | ss_hot |
+| Largest voltage across a test mux device, 0 to 255 and back | ≤ 1.98 V | 2.040 V, missed | ff_hot |
+| Pad against out after a 100 µs pause with no clock | ≤ 0.5 LSB | 0.003 LSB | ff_hot |
+| Wake-up after a 10 µs sleep, 20 mismatch samples at tt | ≤ 200 ns | 98.0 ns | tt |
+| The same, 20 mismatch samples at ss_hot | ≤ 200 ns | 113.9 ns | ss_hot |
+| Full scale under mismatch, σ/mean of 20 samples | ≤ 1% | 0.91% | tt |
+| Step on out when the vbp filter bypass is released | ≤ 0.1 LSB | 0.072 LSB | ff_hot |
+| Reference chain settled before the join, after a 1 ms sleep | ≥ 0 ns | 521 ns | ff_hot |
+| Held output after eight short sleeps without a join | ≤ 0.5 LSB | 0.110 LSB | ss_hot |
+| Model DNL yield, 10,000 samples, unit σ from the extracted array | ≥ 99.9% | 100% | tt |
+| Pad at code 255 before the first tck edge, 1.3 µs after tm | ≤ 0.5 LSB | 0.112 LSB | tt |
 
 The array configuration (`signoff run signoff/pemwake_array.toml`) passed in the same run:
 Magic and KLayout DRC clean, netgen LVS matched, segment capacitance within the schematic's
-device capacitance plus 0.3 pF at tt, ss_hot and ff_hot, and the layout fault caught.
+device capacitance plus 0.3 pF at tt, ss_hot and ff_hot, and the layout fault caught. The main
+configuration caught its three planted faults (two circuit faults and one logic fault).
 `doc/crossings.rst` records the crossing corners, run once outside CI.
 
-The two missed project rows, the sequencer, the model, the logic's OpenROAD flow and the
-datasheet are open; `signoff/pending` lists them. The start-up row with a late pd and the
-saturation margin have little room at ss_hot and ss_cold.
+The mux stress row is open after three recorded attempts (`doc/design_notes.rst`): at ff_hot
+the supply is itself 1.98 V, and the plate inverters of the mux's pump kick their outputs about
+50 mV past a rail. The start-up row with a late pd and the saturation margin have little room
+at ss_hot and ss_cold. The bias generator, drivers, switches, load and mux are not drawn yet.
 
 ## Use
 
