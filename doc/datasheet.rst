@@ -252,9 +252,9 @@ so the macro's area is not known.
 Plots
 -----
 
-The first four plots are drawn by ``scripts/datasheet_plots.py`` (``make datasheet``) from the
-data of the CI run of commit f3e39a1. The layout is rendered from the GDS that
-``layout/pemwake_array.py`` draws (``make doc/pemwake_array.png``).
+``make datasheet`` draws the first four plots with ``scripts/datasheet_plots.py`` from the data
+of the CI run of commit f3e39a1, and renders the layout with ``layout/render_png.py`` from the
+GDS that ``layout/pemwake_array.py`` draws.
 
 .. figure:: pemwake_linearity.png
 

@@ -55,8 +55,8 @@ First review
      - A plain transmission gate is off above about 0.75 V at ss_cold, so high codes never reach
        the 20 pF pad.
      - Bootstrapped NMOS pass switch, Ron at most 1 kΩ from 0 to 1 V at every corner.
-     - ``mux_ron`` bench at every corner; ``testmode`` row (*not built yet*: it needs the
-       sequencer).
+     - ``mux_ron`` bench at every corner; ``testmode`` row at every corner, with the macro's
+       synthesised sequencer.
    * - DR7
      - medium
      - Segment nodes that follow out at high codes add up to 0.7 pF, so the full-scale step
@@ -235,7 +235,7 @@ case, with the sleep and wake sequences a duty-cycled core produces.
      - medium
      - A sleep much longer than 1 ms droops the held value. The droop is 0.025 mV over 1 ms at
        ff_hot, which by extrapolation reaches 0.5 LSB after about 10 ms.
-     - None. Only the 1 ms sleep is simulated, and the datasheet is to give the figure.
+     - None. Only the 1 ms sleep is simulated, and the datasheet gives the figure (Timing, pd).
      - ``bias_hold`` at tt and ff_hot.
    * - H.4
      - medium

@@ -4,8 +4,8 @@
 
 RUN_DIR is the spec folder of a run (default build/signoff/pemwake/spec), whose
 benches leave their data in RUN_DIR/BENCH/CORNER/. The plots go to DIR (default
-doc/). The array layout plot is doc/pemwake_array.png from layout/render_png.py
-and is only checked here. A missing data file stops with exit status 1.
+doc/). The array layout plot is doc/pemwake_array.png, which `make datasheet`
+renders with layout/render_png.py before this script runs; it is only checked here. A missing data file stops with exit status 1.
 """
 
 import argparse
@@ -203,7 +203,7 @@ def main(argv):
     finally:
         for path in log:
             print(f"read {path}")
-    print(f"layout plot {LAYOUT_PNG}, not redrawn")
+    print(f"layout plot {LAYOUT_PNG} checked, rendered by layout/render_png.py")
     return 0
 
 
