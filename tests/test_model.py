@@ -18,6 +18,57 @@ spec.loader.exec_module(bench)
 BOLTZMANN = 1.380649e-23
 
 
+# the noise case: an ngspice ascii raw file of three sources, typed out here from known answers
+# (array cell: white 4e-18 V^2/Hz and flicker 4e-12 V^2 through an 80 MHz output pole; bias
+# sink: white 3e-17 and flicker 2e-11 through its own 1 MHz pole; load: two white bodies of
+# 2e-17 and 1e-18 through the output pole)
+
+NOISE_POINTS = 10 ** np.linspace(3, 9, 25)
+
+
+def noise_case_columns():
+    """(name, density) columns of the case, frequency first and the output spectrum last."""
+    frequency = NOISE_POINTS
+    out_pole = 1 / np.sqrt(1 + (frequency / 80e6) ** 2)
+    bias_pole = 1 / np.sqrt(1 + (frequency / 1e6) ** 2)
+
+    def device(prefix, white, flicker, shape):
+        one_over_f = np.sqrt(flicker / frequency) * shape
+        thermal = np.sqrt(white) * shape
+        return [(prefix, np.hypot(one_over_f, thermal)), (prefix + ".1overf", one_over_f),
+                (prefix + ".id", thermal)]
+
+    cell = device("onoise.m.xcore.xarray.x2.msky130_fd_pr__pfet_01v8", 4e-18, 4e-12, out_pole)
+    sink = device("onoise.m.xcore.xbias.xmcsink.msky130_fd_pr__nfet_01v8", 3e-17, 2e-11, bias_pole)
+    body, head = np.sqrt(2e-17) * out_pole, np.sqrt(1e-18) * out_pole
+    load = [("onoise_r.xcore.xload.xrl.rbody", body),
+            ("onoise_r.xcore.xload.xrl.rbody_1overf", np.zeros_like(frequency)),
+            ("onoise_r.xcore.xload.xrl.rbody_thermal", body),
+            ("onoise_r.xcore.xload.xrl.rhead_thermal", head)]
+    spectrum = np.sqrt(cell[0][1] ** 2 + sink[0][1] ** 2 + body ** 2 + head ** 2)
+    return ([("frequency", frequency), ("inoise_spectrum", np.full_like(frequency, 1e-9))]
+            + cell + sink + load + [("onoise_spectrum", spectrum)])
+
+
+@pytest.fixture
+def noise_raw(tmp_path):
+    columns = noise_case_columns()
+    lines = ["Title: model bench parser case", "Date: none", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", f"No. Variables: {len(columns)}", f"No. Points: {len(NOISE_POINTS)}",
+             "Variables:"]
+    for index, (name, _) in enumerate(columns):
+        kind = "frequency grid=3" if name == "frequency" else "voltage-density"
+        lines.append(f"\t{index}\t{name}\t{kind}")
+    lines.append("Values:")
+    for point in range(len(NOISE_POINTS)):
+        lines.append(f" {point}\t{columns[0][1][point]:.15e}")
+        lines += [f"\t{values[point]:.15e}" for _, values in columns[1:]]
+        lines.append("")
+    path = tmp_path / "model_noise_ascii.raw"
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    return path
+
+
 # transfer and linearity
 
 def test_codes_turn_on_their_units():
@@ -254,17 +305,17 @@ def test_generator_names(name, expected):
     assert bench.generator(name) == expected
 
 
-def test_ascii_raw_case():
-    names, values = bench.read_raw(CASES / "model_noise_ascii.raw")
+def test_ascii_raw_case(noise_raw):
+    names, values = bench.read_raw(noise_raw)
     assert names[0] == "frequency" and names[-1] == "onoise_spectrum"
     assert values.shape == (25, 13)
     assert values[0, 0] == pytest.approx(1e3)
     assert values[-1, 0] == pytest.approx(1e9)
 
 
-def test_binary_raw_reads_like_ascii(tmp_path):
-    names, values = bench.read_raw(CASES / "model_noise_ascii.raw")
-    text = (CASES / "model_noise_ascii.raw").read_bytes()
+def test_binary_raw_reads_like_ascii(tmp_path, noise_raw):
+    names, values = bench.read_raw(noise_raw)
+    text = noise_raw.read_bytes()
     head = text[:text.index(b"Values:\n")]
     path = tmp_path / "noise.raw"
     path.write_bytes(head + b"Binary:\n" + values.astype("<f8").tobytes())
@@ -276,20 +327,20 @@ def test_binary_raw_reads_like_ascii(tmp_path):
         bench.read_raw(path)
 
 
-def test_raw_missing_or_garbled(tmp_path):
+def test_raw_missing_or_garbled(tmp_path, noise_raw):
     with pytest.raises(bench.BenchError):
         bench.read_raw(tmp_path / "none.raw")
     path = tmp_path / "short.raw"
-    path.write_text((CASES / "model_noise_ascii.raw").read_text().replace("No. Points: 25", "No. Points: 26"))
+    path.write_text(noise_raw.read_text().replace("No. Points: 25", "No. Points: 26"))
     with pytest.raises(bench.BenchError):
         bench.read_raw(path)
-    path.write_text((CASES / "model_noise_ascii.raw").read_text().replace("Values:", "Data:"))
+    path.write_text(noise_raw.read_text().replace("Values:", "Data:"))
     with pytest.raises(bench.BenchError):
         bench.read_raw(path)
 
 
-def test_noise_sources_case():
-    names, values = bench.read_raw(CASES / "model_noise_ascii.raw")
+def test_noise_sources_case(noise_raw):
+    names, values = bench.read_raw(noise_raw)
     sources, frequency, total = bench.noise_sources(names, values)
     found = {source["name"]: source for source in sources}
     assert set(found) == {"xcore.xarray.x2", "xcore.xbias.xmcsink", "xcore.xload.xrl"}
@@ -305,16 +356,16 @@ def test_noise_sources_case():
     assert total.shape == frequency.shape
 
 
-def test_noise_sources_must_add_up():
-    names, values = bench.read_raw(CASES / "model_noise_ascii.raw")
+def test_noise_sources_must_add_up(noise_raw):
+    names, values = bench.read_raw(noise_raw)
     dropped = values.copy()
     dropped[:, names.index("onoise_r.xcore.xload.xrl.rbody_thermal")] = 0
     with pytest.raises(bench.BenchError):
         bench.noise_sources(names, dropped)
 
 
-def test_noise_sources_need_the_output_spectrum():
-    names, values = bench.read_raw(CASES / "model_noise_ascii.raw")
+def test_noise_sources_need_the_output_spectrum(noise_raw):
+    names, values = bench.read_raw(noise_raw)
     names = [name.replace("onoise_spectrum", "total") for name in names]
     with pytest.raises(bench.BenchError):
         bench.noise_sources(names, values)
@@ -326,8 +377,8 @@ def test_corner_of_one_pole():
     assert bench.corner(frequency, shape) == pytest.approx(3e5, rel=0.01)
 
 
-def test_model_of_the_case_matches_its_integral():
-    names, values = bench.read_raw(CASES / "model_noise_ascii.raw")
+def test_model_of_the_case_matches_its_integral(noise_raw):
+    names, values = bench.read_raw(noise_raw)
     sources, frequency, total = bench.noise_sources(names, values)
     modelled = model.integrated_noise(sources, 80e6)
     direct = math.sqrt(np.trapezoid(total ** 2, frequency))
