@@ -73,9 +73,8 @@ sequencer: logic
 	$(PYTHON) benches/reset.py
 
 # the datasheet's plots and table of characteristics from one signoff run's folder; the
-# layout plot is rendered again from the array that the layout script draws
-datasheet: build/pemwake_array.gds
-	$(PYTHON_EXE) layout/render_png.py --gds build/pemwake_array.gds --out doc/pemwake_array.png
+# layout plot is rendered again whenever the array that the layout script draws has changed
+datasheet: doc/pemwake_array.png
 	$(PYTHON) scripts/datasheet_plots.py $(RUN) --out doc
 	$(PYTHON) scripts/datasheet_table.py $(RUN)/values.csv --run "$(RUN_NAME)" -o doc/datasheet_figures.rst
 

@@ -5,7 +5,8 @@
 RUN_DIR is the spec folder of a run (default build/signoff/pemwake/spec), whose
 benches leave their data in RUN_DIR/BENCH/CORNER/. The plots go to DIR (default
 doc/). The array layout plot is doc/pemwake_array.png, which `make datasheet`
-renders with layout/render_png.py before this script runs; it is only checked here. A missing data file stops with exit status 1.
+renders with layout/render_png.py before this script runs; it is only checked here.
+A missing data file stops with exit status 1.
 """
 
 import argparse
@@ -56,14 +57,17 @@ def netlists(run, row):
 
 
 def model_yield(run, log):
-    """The model's DNL yield (figure model.dnl_yield_pct) from the model bench's own output.
-    The model bench is a command bench, and signoff keeps what it printed in command.log."""
+    """The model's DNL yield (figure model.dnl_yield_pct) and its sample count, from the model
+    bench's own output. The model bench is a command bench, and signoff keeps what it printed
+    in command.log."""
     for path in sorted(run.glob("model/*/command.log")):
-        match = re.search(r"^dnl_yield_pct = (\S+)$", path.read_text(), re.MULTILINE)
-        if match:
+        text = path.read_text()
+        found = re.search(r"^dnl_yield_pct = (\S+)$", text, re.MULTILINE)
+        samples = re.search(r"\((\d+) mismatch samples\)", text)
+        if found and samples:
             log.append(path)
-            return float(match.group(1))
-    raise PlotError(f"no dnl_yield_pct in a model/*/command.log under {run}")
+            return float(found.group(1)), int(samples.group(1))
+    raise PlotError(f"no dnl_yield_pct and sample count in a model/*/command.log under {run}")
 
 
 def save(figure, out, name, log):
@@ -93,7 +97,8 @@ def linearity(run, out, log):
     dnl = np.diff(volts) / lsb - 1.0
     inl = (volts - volts[0]) / lsb - np.arange(measure.CODES + 1)
     number = name.rsplit("_", 1)[-1]
-    yield_text = f"model DNL yield {model_yield(run, log):.1f}% (the model, 10,000 samples)"
+    dnl_yield, model_samples = model_yield(run, log)
+    yield_text = f"model DNL yield {dnl_yield:.1f}% (the model, {model_samples:,} samples)"
 
     figure, axes = plt.subplots(1, 3, figsize=SIZE)
     codes = np.arange(measure.CODES + 1)

@@ -157,7 +157,7 @@ def main(argv):
     parser.add_argument("-o", "--out", required=True)
     arguments = parser.parse_args(argv)
     try:
-        text, missing = table(read_rows(), read_values(arguments.values), arguments.run, read_decks())
+        text, missing = table(read_rows(), read_values(arguments.values), arguments.run)
     except (TableError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1

@@ -24,8 +24,9 @@ def test_model_yield_from_the_model_bench(tmp_path):
         datasheet_plots.model_yield(tmp_path, log)
     folder = tmp_path / "model" / "tt"
     folder.mkdir(parents=True)
-    (folder / "command.log").write_text("noise_error_pct = 3.2\ndnl_yield_pct = 97.5\n")
-    assert datasheet_plots.model_yield(tmp_path, log) == 97.5
+    (folder / "command.log").write_text("the figures below come from the Python model (10000 mismatch "
+                                        "samples)\nnoise_error_pct = 3.2\ndnl_yield_pct = 97.5\n")
+    assert datasheet_plots.model_yield(tmp_path, log) == (97.5, 10000)
     assert log == [folder / "command.log"]
 
 

@@ -130,7 +130,7 @@ once at the crossing corners of `crossings/pemwake_crossings.toml`, outside CI, 
 `doc/crossings.rst` records the figures. `make sequencer` runs the logic's Icarus benches,
 `make flow` the stock OpenROAD flow on the logic into `build/flow`, and `make datasheet
 RUN=folder RUN_NAME="..."` redraws the datasheet's plots and table from one signoff run's
-`spec` folder, and renders the array's layout plot again.
+`spec` folder, and renders the array's layout plot again when the array has changed.
 
 ## Layout of the repository
 
