@@ -9,6 +9,10 @@ does not depend on the code, and the output spans 0 to 0.8 V at tt into the dete
 input. A test mode connects the output to an analog pad through a bootstrapped transmission gate
 while a sequencer steps the code on the tester's clock.
 
+Every figure in this datasheet comes from the CI run of commit f3e39a1 named under Electrical
+characteristics, and says whether the deck ran the schematic with the extracted array, a
+block's schematic alone, the Python model, Icarus or the OpenROAD flow.
+
 Function
 --------
 
@@ -21,14 +25,15 @@ binary segments of 8, 4, 2 and 1 units. The output is
 
 with RL = 1.4 kΩ and I_unit = 2.25 µA at tt, so one LSB is 3.15 mV (full scale 0.802 V at
 tt). Full scale follows the res_high_po corner and spans 0.745 V (ff_hot) to 0.958 V (ss_hot)
-(wakeup bench of the run named under Electrical characteristics). The spread is
+(wakeup bench, schematic with the extracted array). The spread is
 process, not mismatch, and the detector is expected to be trimmed against it.
 
-The bias generator holds the array's gate line vbp on its own capacitance through power-down.
-pd high pulls the cascode gate line vbc to vdd, which turns the array off, while vbp stays at its
+The bias generator holds the array's gate line vbp on its own capacitance through power-down. pd
+high pulls the cascode gate line vbc to vdd, which turns the array off, while vbp stays at its
 operating voltage. When pd falls only vbc has to move, and a boost copy of its branch lands it
 within tens of nanoseconds. The matched reference chain restarts behind the isolated vbp, and is
-joined to it again 1.4 to 1.5 µs after wake-up through a bypass that is released in two steps.
+joined to it again 1.4 to 1.5 µs after wake-up (bias_hold bench, schematic of the bias
+generator) through a bypass that is released in two steps.
 A 5.3 MΩ res_high_po filter then keeps the reference chain's noise off the output.
 
 Block diagram
@@ -152,7 +157,7 @@ project's.
 
 .. include:: datasheet_figures.rst
 
-Three rows were not met in that run:
+Three rows were not met in that run, each on the schematic with the extracted array:
 
 * mux_stress, a row of the project's own: the largest voltage across two terminals of a test
   mux device is 2.040 V at ff_hot against 1.98 V, across the output of a plate inverter
@@ -167,22 +172,24 @@ Timing
 ------
 
 clk and code
-   code is set up at least 20 ns before the rising edge of clk that registers it and held
-   0 ns after it. These are the input budgets of the logic's flow constraints (code may change
-   from 0 to 5 ns after a rising edge, 20% of the 25 ns period), which the routed logic meets
-   at the slow and fast corners with a 5% derate (setup slack 7.87 ns, hold slack 0.237 ns). The
-   output starts to move on the falling edge of clk and settles to 0.5 LSB of a full-scale step
-   within 23.9 ns of it at worst (step bench, ss_hot).
+   code is set up at least 20 ns before the rising edge of clk that registers it and held 0 ns
+   after it. These are the input budgets of the logic's flow constraints (code may change from 0
+   to 5 ns after a rising edge, 20% of the 25 ns period), which the routed logic meets at the
+   slow and fast corners with a 5% derate (OpenROAD flow: setup slack 7.87 ns, hold slack 0.237
+   ns). The output starts to move on the falling edge of clk and settles to 0.5 LSB of a
+   full-scale step within 23.9 ns of it at worst (step bench, ss_hot, schematic with the
+   extracted array).
 
 pd
    The output is within 0.5 LSB of its value at full scale 200 ns after pd falls, after any
    sleep up to 1 ms. The reference chain is joined to the held vbp 1.43 µs (ff_hot) to 1.52 µs
-   (tt) after pd falls, and an awake period shorter than that leaves vbp held without a
-   refresh. vbp droops by 0.025 mV over a 1 ms sleep at ff_hot, which leaves the output
-   0.054 LSB off at full scale (bias_hold bench), so by extrapolation a sleep of about 10 ms or
-   more can leave the output off by more than 0.5 LSB until the join. Only the 1 ms sleep is
-   simulated. Eight 300 ns sleeps in a row, each after 600 ns awake and so without a join,
-   leave the output at most 0.110 LSB off (burst_hold bench, ss_hot).
+   (tt) after pd falls (bias_hold bench, schematic of the bias generator), and an awake period
+   shorter than that leaves vbp held without a refresh. vbp droops by 0.025 mV over a 1 ms sleep
+   at ff_hot, which leaves the output 0.054 LSB off at full scale (bias_hold bench, schematic of
+   the bias generator), so by extrapolation a sleep of about 10 ms or more can leave the output
+   off by more than 0.5 LSB until the join. Only the 1 ms sleep is simulated. Eight 300 ns
+   sleeps in a row, each after 600 ns awake and so without a join, leave the output at most
+   0.110 LSB off (burst_hold bench, ss_hot, schematic of the bias generator).
 
 rst_n
    rst_n is asynchronous. While it is low the register holds code 0, and the output follows
@@ -193,10 +200,11 @@ tm and tck
    tm changes only while clk and tck are both low, because the clock mux has no glitch filter.
    The sequencer moves on the rising edge of tck and out on the falling edge, so the pad holds
    a code from one falling edge of tck to the next and is read just before the falling edge.
-   The first rising edge of tck comes at least 1.3 µs after tm rises, the time the mux's pump
-   needs to lift the pass gate over out at ss_cold. The testmode bench reads the pad at code
-   255 just before that edge, within 0.112 LSB of the same code read later in the run, at
-   every corner.
+   The first rising edge of tck comes at least 1.3 µs after tm rises. The mux's pump needs
+   about 1.0 µs to lift the pass gate over out at ss_cold (testmode runs before this one,
+   schematic with the extracted array, recorded in the design notes). In this run the testmode
+   bench (schematic with the extracted array) reads the pad at code 255 just before that edge
+   within 0.112 LSB of the same code read later, at every corner.
 
 Wake-up sequence
 ----------------
@@ -205,12 +213,14 @@ Wake-up sequence
    falls to 0 V. vbp keeps its operating voltage.
 2. pd falls. A boost copy of the vbc branch, ten times wider, drives vbc for a window set by
    a timer in the bias generator, and the output reaches 0.5 LSB of its final value in 34 to
-   107 ns over the corners (wakeup bench).
-3. The reference chain restarts from the rails behind the isolated vbp and comes within 0.2%
-   of its final currents in 0.76 µs (tt) to 0.91 µs (ff_hot) (bias_hold bench).
-4. 1.4 to 1.5 µs after pd fell, the chain is joined to vbp through a wide and a narrow bypass
-   switch, which open in turn about 300 ns apart. The release leaves a step of 0.060 to
-   0.072 LSB on out (wakeup bench).
+   107 ns over the corners (wakeup bench, schematic with the extracted array).
+3. The reference chain restarts from the rails behind the isolated vbp and comes within 0.2% of
+   its final currents in 0.76 µs (tt) to 0.91 µs (ff_hot) (bias_hold bench, schematic of the
+   bias generator).
+4. 1.4 to 1.5 µs after pd fell (bias_hold bench, schematic of the bias generator), the chain is
+   joined to vbp through a wide and a narrow bypass switch, which open in turn about 300 ns
+   apart. The release leaves a step of 0.060 to 0.072 LSB on out (wakeup bench, schematic with
+   the extracted array).
 
 At power-on a supply-ready detector holds the bypass closed until the supply has settled, so vbp
 is charged from the reference chain and not held at a wrong value.
@@ -234,7 +244,7 @@ Only rst_n clears the load flag. A return to test mode without a rst_n pulse goe
 from the code in the register, so the tester pulses rst_n before each entry. The mux keeps its
 pass gate lifted from its own oscillator, so tck can stop on any code for any time (the
 mux_dwell row of the table above reads the pad against out after 100 µs with no clock, within
-0.003 LSB).
+0.003 LSB, on the schematic of the mux alone).
 
 Area
 ----
@@ -258,20 +268,21 @@ GDS that ``layout/pemwake_array.py`` draws.
 
 .. figure:: pemwake_linearity.png
 
-   Transfer, DNL and INL of the mismatch sample with the largest DNL (linearity bench, tt),
-   with the model's DNL yield over 10,000 samples from the same run.
+   Transfer, DNL and INL of the mismatch sample with the largest DNL (linearity bench, tt,
+   schematic with the extracted array), with the model's DNL yield over 10,000 samples from the
+   same run.
 
 .. figure:: pemwake_wakeup.png
 
-   Wake-up at code 255 after a 1 ms sleep at every corner (wakeup bench).
+   Wake-up at code 255 after a 1 ms sleep at every corner (wakeup bench, schematic with the extracted array).
 
 .. figure:: pemwake_step.png
 
-   Full-scale step at every corner (step bench).
+   Full-scale step at every corner (step bench, schematic with the extracted array).
 
 .. figure:: pemwake_noise.png
 
-   Output noise density at mid-scale (noise bench, tt at 27 and 125 °C).
+   Output noise density at mid-scale (noise bench, tt at 27 and 125 °C, schematic with the extracted array).
 
 .. figure:: pemwake_array.png
 

@@ -14,7 +14,7 @@ of its branch lands it within tens of nanoseconds. The matched reference chain r
 the isolated vbp and is joined to it again 1.5 µs later, through a bypass that is released in
 two steps, and a 5.3 MΩ filter then keeps the chain's noise off the output. Every awake period
 longer than the join time refreshes the held value, which droops by 0.025 mV over a 1 ms sleep
-at ff_hot (bias_hold bench).
+at ff_hot (bias_hold bench, schematic of the bias generator, CI run of f3e39a1).
 
 ## Block diagram
 
