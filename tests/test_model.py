@@ -18,6 +18,21 @@ spec.loader.exec_module(bench)
 BOLTZMANN = 1.380649e-23
 
 
+# the output impedance case: wrdata of an .ac run, a 1.4 kohm load against 1.3 pF at out,
+# typed out here from those known answers
+
+@pytest.fixture
+def ac_dat(tmp_path):
+    frequency = 10 ** np.linspace(3, 9, 13)
+    impedance = 1400 / (1 + 2j * np.pi * frequency * 1400 * 1.3e-12)
+    lines = [" frequency         zre               zim              "]
+    lines += ["".join(f"{value: .10e} " for value in row)
+              for row in zip(frequency, impedance.real, impedance.imag)]
+    path = tmp_path / "model_ac.dat"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 # the noise case: an ngspice ascii raw file of three sources, typed out here from known answers
 # (array cell: white 4e-18 V^2/Hz and flicker 4e-12 V^2 through an 80 MHz output pole; bias
 # sink: white 3e-17 and flicker 2e-11 through its own 1 MHz pole; load: two white bodies of
@@ -273,20 +288,20 @@ def test_mismatch_header(tmp_path):
         bench.mismatch_header(header, 5)
 
 
-def test_output_impedance_case():
-    resistance, capacitance = bench.output_impedance(CASES / "model_ac.dat")
+def test_output_impedance_case(ac_dat):
+    resistance, capacitance = bench.output_impedance(ac_dat)
     assert resistance == pytest.approx(1400, rel=1e-6)
     assert capacitance == pytest.approx(1.3e-12, rel=1e-6)
 
 
-def test_output_impedance_missing_or_garbled(tmp_path):
+def test_output_impedance_missing_or_garbled(tmp_path, ac_dat):
     with pytest.raises(bench.BenchError):
         bench.output_impedance(tmp_path / "none.dat")
     garbled = tmp_path / "ac.dat"
-    garbled.write_text((CASES / "model_ac.dat").read_text().replace("zim", "vout"))
+    garbled.write_text(ac_dat.read_text().replace("zim", "vout"))
     with pytest.raises(bench.BenchError):
         bench.output_impedance(garbled)
-    garbled.write_text((CASES / "model_ac.dat").read_text().replace("e+03", "e+0x", 1))
+    garbled.write_text(ac_dat.read_text().replace("e+03", "e+0x", 1))
     with pytest.raises(bench.BenchError):
         bench.output_impedance(garbled)
 
