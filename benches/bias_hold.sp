@@ -1,4 +1,5 @@
 Pemwake bias_hold: pemwake_bias alone after a 1 ms sleep, held vbp and the reference chain's restart
+.include ../circuit/pemwake_wake.spice
 .include ../circuit/pemwake_bias.spice
 .include fixture.spice
 .include stim/bias_hold.spice
@@ -9,7 +10,8 @@ vvss vss 0 0
 
 xbpd pd_src vss vss vdrv vdrv pd sky130_fd_sc_hd__buf_2
 xreference iref vss vdrv bench_iref
-xdut vdd vss iref pd vbp vbc pemwake_bias
+xwake vdd vss pd pd_n sleep awake iso wide narrow park boost boost_n late_n pemwake_wake
+xbias vdd vss iref vbp vbc pd pd_n sleep awake iso wide narrow park boost boost_n late_n pemwake_bias
 
 * the array's gate load: 255 unit sources and cascodes at full scale into a copy of RL
 xsource s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 m=255 mult=255 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -20,10 +22,10 @@ xload o vss vss sky130_fd_pr__res_high_po w=2.85 l=11.035
 .option reltol=1e-4
 .tran 1u {tstop}
 .control
-save v(o) v(pd) v(vbp) v(vbc) v(xdut.join) @m.xdut.xmmir.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmdsink.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmdiode.msky130_fd_pr__pfet_01v8[id]
+save v(o) v(pd) v(vbp) v(vbc) v(xwake.join) @m.xbias.xmmir.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmdsink.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmdiode.msky130_fd_pr__pfet_01v8[id]
 run
 set wr_singlescale
 set wr_vecnames
-wrdata bias_hold.dat v(o) v(pd) v(vbp) v(vbc) v(xdut.join) @m.xdut.xmmir.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmdsink.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmdiode.msky130_fd_pr__pfet_01v8[id]
+wrdata bias_hold.dat v(o) v(pd) v(vbp) v(vbc) v(xwake.join) @m.xbias.xmmir.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmdsink.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmdiode.msky130_fd_pr__pfet_01v8[id]
 .endc
 .end

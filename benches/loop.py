@@ -13,6 +13,8 @@ import subprocess
 import sys
 
 CELL = "pemwake_bias"
+WAKE = "pemwake_wake"
+CONTROLS = "pd pd_n sleep awake iso wide narrow park boost boost_n late_n"
 FIXTURE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "fixture.spice")
 
 # loop name: (devices whose gate moves to the probe, node on the driving side)
@@ -32,7 +34,8 @@ vvss vss 0 0
 vref vref 0 {vdd}
 vpd pd 0 0
 xreference iref vss vref bench_iref
-xdut vdd vss iref pd vbp vbc probe_a probe_b {name}
+xwake vdd vss {controls} {wake}
+xdut vdd vss iref vbp vbc {controls} probe_a probe_b {name}
 xsource s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 m=255 mult=255 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcascode o vbc s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=255 mult=255 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload o vss vss sky130_fd_pr__res_high_po w=5.73 l=30
@@ -57,13 +60,13 @@ print gain_db[0]
 """
 
 
-def cell_text(paths):
+def cell_text(paths, cell):
     for path in paths:
         text = open(path).read()
-        match = re.search(r"^\.subckt\s+%s\b.*?^\.ends\b[^\n]*" % CELL, text, re.S | re.M | re.I)
+        match = re.search(r"^\.subckt\s+%s\b.*?^\.ends\b[^\n]*" % cell, text, re.S | re.M | re.I)
         if match:
             return match.group(0)
-    raise SystemExit(f"loop: no .subckt {CELL} in {paths}")
+    raise SystemExit(f"loop: no .subckt {cell} in {paths}")
 
 
 def broken_copy(text, name, devices, driver, boost):
@@ -79,9 +82,6 @@ def broken_copy(text, name, devices, driver, boost):
         if fields[0] in devices:
             fields[2] = "probe_b"
             moved += 1
-        elif boost and fields[0] == "xnt1":
-            # the vbc boost timer held in reset with the cell awake: the window state
-            fields[2] = "vdd"
         lines[index] = " ".join(fields)
     if moved != len(devices):
         raise SystemExit(f"loop: {name} moved {moved} of {devices}")
@@ -95,7 +95,13 @@ def main():
     vdd = os.environ.get("SIGNOFF_VDD", "1.8")
     if not header or not netlist:
         raise SystemExit("loop: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    text = cell_text([netlist])
+    text = cell_text([netlist], CELL)
+    wake = cell_text([netlist], WAKE)
+    # the vbc boost timer held in reset with the controller awake: the window state
+    held = re.sub(r"^(xnt1\s+\S+\s+)\S+", r"\1vdd", wake, flags=re.M)
+    if held == wake:
+        raise SystemExit("loop: no xnt1 in pemwake_wake")
+    held = held.replace(f".subckt {WAKE}", f".subckt {WAKE}_boost", 1).replace(f".ends {WAKE}", f".ends {WAKE}_boost")
     margins = {}
     for boost, loops in ((False, LOOPS), (True, BOOST_LOOPS)):
         for loop, (devices, driver) in loops.items():
@@ -103,11 +109,11 @@ def main():
             copy, ports = broken_copy(text, name, devices, driver, boost)
             bench = BENCH
             if driver in ports:
-                bench = bench.replace("vbc probe_a probe_b", "vbc probe_b").replace("probe_a", driver)
+                bench = bench.replace("{controls} probe_a probe_b", "{controls} probe_b").replace("probe_a", driver)
             deck = os.path.join(workdir, f"loop_{name}.sp")
             with open(deck, "w") as handle:
-                handle.write(f"loop {name}\n.include {header}\n.include {netlist}\n.include {FIXTURE}\n{copy}\n")
-                handle.write(bench.format(name=name, vdd=vdd))
+                handle.write(f"loop {name}\n.include {header}\n.include {netlist}\n.include {FIXTURE}\n{copy}\n{held}\n")
+                handle.write(bench.format(name=name, vdd=vdd, controls=CONTROLS, wake=f"{WAKE}_boost" if boost else WAKE))
             run = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=workdir)
             found = re.search(r"^pm_%s\s*=\s*(\S+)" % re.escape(name), run.stdout, re.M | re.I)
             if run.returncode != 0 or not found:

@@ -20,10 +20,10 @@ xload out pad vss bench_load
 * the tail is quiet, so the step may grow to 1 us; breakpoints and the error control keep it fine at each edge
 .tran 1u {tstop}
 .control
-save v(out) v(pd) v(xdut.xcore.vbp) v(xdut.xcore.vbc) v(xdut.xcore.xbias.join) v(xdut.xcore.xbias.wide) v(xdut.xcore.xbias.narrow)
+save v(out) v(pd) v(xdut.xcore.vbp) v(xdut.xcore.vbc) v(xdut.xcore.xwake.join) v(xdut.xcore.wide) v(xdut.xcore.narrow)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.dat v(out) v(pd) v(xdut.xcore.vbp) v(xdut.xcore.vbc) v(xdut.xcore.xbias.join) v(xdut.xcore.xbias.wide) v(xdut.xcore.xbias.narrow)
+wrdata wakeup.dat v(out) v(pd) v(xdut.xcore.vbp) v(xdut.xcore.vbc) v(xdut.xcore.xwake.join) v(xdut.xcore.wide) v(xdut.xcore.narrow)
 .endc
 .end

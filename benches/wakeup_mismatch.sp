@@ -20,10 +20,10 @@ xload out pad vss bench_load
 .option reltol=1e-4
 .tran 10n {tstop} 0 100n
 .control
-save v(out) v(pd) v(xdut.xcore.xbias.boost)
+save v(out) v(pd) v(xdut.xcore.boost)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup_mismatch.dat v(out) v(pd) v(xdut.xcore.xbias.boost)
+wrdata wakeup_mismatch.dat v(out) v(pd) v(xdut.xcore.boost)
 .endc
 .end
