@@ -200,10 +200,9 @@ def filter_steps(data, vdd, lsb, wake):
     """Steps on out after the last wake: where the filter is joined again (the held vbp meeting
     vbpd) and where its bypass is released, the wide switch first and then the narrow one."""
     time, out = column(data, "time"), column(data, "v(out)")
-    prefix = "v(xdut.xcore.xbias."
-    joined = crossing(time, column(data, prefix + "join)"), vdd / 2, False, wake)
-    wide = crossing(time, column(data, prefix + "wide)"), vdd / 2, True, joined)
-    narrow = crossing(time, column(data, prefix + "narrow)"), vdd / 2, True, wide)
+    joined = crossing(time, column(data, "v(xdut.xcore.xwake.join)"), vdd / 2, False, wake)
+    wide = crossing(time, column(data, "v(xdut.xcore.wide)"), vdd / 2, True, joined)
+    narrow = crossing(time, column(data, "v(xdut.xcore.narrow)"), vdd / 2, True, wide)
     if not joined < wide < narrow:
         raise MeasureError("the filter is not joined and released in order")
     before_join = sample(time, out, joined - 5e-9)
@@ -219,10 +218,62 @@ def bench_wakeup_mismatch(directory):
     final, lsb = full_scale_final(time, out, stimuli.MISMATCH_FINAL)
     vdd = supply()
     edge = crossing(time, pd, vdd / 2, True, stimuli.MISMATCH_SLEEP[1] - 1e-9)
-    window_end = crossing(time, column(data, "v(xdut.xcore.xbias.boost)"), vdd / 2, True, edge)
+    window_end = crossing(time, column(data, "v(xdut.xcore.boost)"), vdd / 2, True, edge)
     return {"wakeup_ns": settle_time(time, out, edge, final, 0.5 * lsb) * 1e9,
             "landing_error_lsb": abs(sample(time, out, window_end) - final) / lsb,
             "final_v": final}
+
+
+def held_wakes(data, cases, read, vdd=None):
+    """Error of out a read time after each wake against that case's own final value, and the
+    wake-up time to 0.5 LSB, for cases of (name, scheduled wake, final window)."""
+    time, out, pd = column(data, "time"), column(data, "v(o)"), column(data, "v(pd)")
+    vdd = vdd or supply()
+    figures = {}
+    offsets = {}
+    for name, scheduled, window in cases:
+        edge = crossing(time, pd, vdd / 2, True, scheduled - 1e-9)
+        final, lsb = full_scale_final(time, out, window)
+        key = name.replace(" ", "_")
+        figures[f"error_{key}_lsb"] = abs(sample(time, out, edge + read) - final) / lsb
+        offsets[name] = (sample(time, out, edge + read) - final) / lsb
+        inside = time <= window[1]
+        try:
+            figures[f"wakeup_{key}_ns"] = settle_time(time[inside], out[inside], edge, final, 0.5 * lsb) * 1e9
+        except MeasureError:
+            figures[f"wakeup_{key}_ns"] = 0.0
+    figures["error_lsb"] = max(value for name, value in figures.items() if name.startswith("error_"))
+    figures["wakeup_ns"] = max(value for name, value in figures.items() if name.startswith("wakeup_"))
+    return figures, offsets
+
+
+def bench_wakeup_drift(directory):
+    return held_wakes(load(directory / "wakeup_drift.dat"), stimuli.drift_wakes(), stimuli.DRIFT_READ)[0]
+
+
+def held_error_offsets(directory, vdd=None):
+    """Held error in percent of iref against the signed output error a read time after the wake."""
+    cases = stimuli.held_wakes()
+    _, offsets = held_wakes(load(directory / "held_error.dat"), cases, stimuli.DRIFT_READ, vdd)
+    return [(float(name.rstrip("%")), offsets[name]) for name, _, _ in cases]
+
+
+def bench_held_error(directory):
+    return {"error_lsb": max(abs(offset) for _, offset in held_error_offsets(directory))}
+
+
+def bench_wakeup_supply(directory):
+    return held_wakes(load(directory / "wakeup_supply.dat"), stimuli.supply_wakes(), stimuli.DRIFT_READ)[0]
+
+
+def bench_wakeup_long(directory):
+    """One wake after a long sleep, and the held vbp's drift from 10 us into the sleep to its end."""
+    data = load(directory / "wakeup_long.dat")
+    figures = held_wakes(data, stimuli.long_wakes(), stimuli.DRIFT_READ)[0]
+    time, vbp = column(data, "time"), column(data, "v(vbp)")
+    asleep, wake = stimuli.LONG_SLEEP
+    figures["vbp_drift_mv"] = (sample(time, vbp, wake - 1e-9) - sample(time, vbp, asleep + 10e-6)) * 1e3
+    return figures
 
 
 def bench_bias_hold(directory):
@@ -234,14 +285,14 @@ def bench_bias_hold(directory):
     vdd = supply()
     asleep = crossing(time, pd, vdd / 2, False, stimuli.HOLD_SLEEP[0] - 1e-9)
     wake = crossing(time, pd, vdd / 2, True, stimuli.HOLD_SLEEP[1] - 1e-9)
-    joined = crossing(time, column(data, "v(xdut.join)"), vdd / 2, False, wake)
+    joined = crossing(time, column(data, "v(xwake.join)"), vdd / 2, False, wake)
     final, lsb = full_scale_final(time, out, stimuli.HOLD_FINAL)
     figures = {"hold_error_lsb": abs(sample(time, out, wake + stimuli.HOLD_READ) - final) / lsb}
     vbp = column(data, "v(vbp)")
     figures["vbp_droop_mv"] = (sample(time, vbp, wake - 1e-9) - sample(time, vbp, asleep + 10e-6)) * 1e3
-    currents = {"nref": "@m.xdut.xmmir.msky130_fd_pr__pfet_01v8[id]",
-                "ng": "@m.xdut.xmdsink.msky130_fd_pr__nfet_01v8[id]",
-                "vbpd": "@m.xdut.xmdiode.msky130_fd_pr__pfet_01v8[id]"}
+    currents = {"nref": "@m.xbias.xmmir.msky130_fd_pr__pfet_01v8[id]",
+                "ng": "@m.xbias.xmdsink.msky130_fd_pr__nfet_01v8[id]",
+                "vbpd": "@m.xbias.xmdiode.msky130_fd_pr__pfet_01v8[id]"}
     window = time < joined
     for name, key in currents.items():
         current = np.abs(column(data, key))

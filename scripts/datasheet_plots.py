@@ -144,6 +144,22 @@ def wakeup(run, out, log):
     return save(figure, out, "pemwake_wakeup.png", log)
 
 
+def held_error(run, out, log):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner, vdd in (("tt", 1.8), ("ss_hot", 1.62)):
+        path = run / "held_error" / corner
+        read(path / "held_error.dat", log)
+        points = sorted(measure.held_error_offsets(path, vdd))
+        axis.plot([held for held, _ in points], [error for _, error in points], "o-", lw=1, ms=3, label=corner)
+    axis.axhspan(-0.5, 0.5, color="g", alpha=0.15, label="±0.5 LSB")
+    axis.set(xlabel="held error, iref step during the sleep (%)", ylabel="error 200 ns after pd falls (LSB)",
+             title="held_error bench: pemwake_bias with a lumped 255-unit load, code 255")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    return save(figure, out, "pemwake_held_error.png", log)
+
+
 def step(run, out, log):
     edges = stimuli.step_edges()
     figure, axes = plt.subplots(1, 2, figsize=SIZE)
@@ -186,10 +202,14 @@ def noise(run, out, log):
     return save(figure, out, "pemwake_noise.png", log)
 
 
+PLOTS = {"linearity": linearity, "wakeup": wakeup, "step": step, "noise": noise, "held_error": held_error}
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("run", nargs="?", default=str(ROOT / "build" / "signoff" / "pemwake" / "spec"))
     parser.add_argument("--out", default=str(ROOT / "doc"))
+    parser.add_argument("--only", nargs="+", choices=list(PLOTS), help="draw these plots alone")
     arguments = parser.parse_args(argv)
     run, out = Path(arguments.run), Path(arguments.out)
     print(f"run folder {run}")
@@ -200,8 +220,8 @@ def main(argv):
         if not LAYOUT_PNG.is_file():
             raise PlotError(f"no layout plot {LAYOUT_PNG}: make doc/pemwake_array.png renders it")
         out.mkdir(parents=True, exist_ok=True)
-        for plot in (linearity, wakeup, step, noise):
-            plot(run, out, log)
+        for name in arguments.only or PLOTS:
+            PLOTS[name](run, out, log)
     except (PlotError, measure.MeasureError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

@@ -400,7 +400,7 @@ def mismatch_record(tmp_path, excess, tau, window):
     out[time < stimuli.MISMATCH_SLEEP[0]] = final
     pd = logic(time, stimuli.MISMATCH_SLEEP[0], wake)
     boost = logic(time, wake, wake + window)
-    write(tmp_path / "wakeup_mismatch.dat", ["time", "v(out)", "v(pd)", "v(xdut.xcore.xbias.boost)"],
+    write(tmp_path / "wakeup_mismatch.dat", ["time", "v(out)", "v(pd)", "v(xdut.xcore.boost)"],
           zip(time, out, pd, boost))
     return final / 255
 
@@ -435,12 +435,12 @@ def hold_record(tmp_path, taus, held, join_after=1.5e-6, slope=0.0):
     out = np.where(time < asleep, final, 0.0)
     out = np.where(time >= wake, final + held * (time < joined), out)
     vbp = np.where((time >= asleep) & (time < wake), 0.59 + slope * (time - asleep), 0.556)
-    names = ["time", "v(o)", "v(pd)", "v(vbp)", "v(vbc)", "v(xdut.join)"]
+    names = ["time", "v(o)", "v(pd)", "v(vbp)", "v(vbc)", "v(xwake.join)"]
     columns = [time, out, logic(time, asleep, wake), vbp, np.full_like(time, 0.45),
                logic(time, joined) * (time > wake)]
-    for key, tau, target in zip(["@m.xdut.xmmir.msky130_fd_pr__pfet_01v8[id]",
-                                 "@m.xdut.xmdsink.msky130_fd_pr__nfet_01v8[id]",
-                                 "@m.xdut.xmdiode.msky130_fd_pr__pfet_01v8[id]"], taus, [20e-6, -130e-6, -130e-6]):
+    for key, tau, target in zip(["@m.xbias.xmmir.msky130_fd_pr__pfet_01v8[id]",
+                                 "@m.xbias.xmdsink.msky130_fd_pr__nfet_01v8[id]",
+                                 "@m.xbias.xmdiode.msky130_fd_pr__pfet_01v8[id]"], taus, [20e-6, -130e-6, -130e-6]):
         current = np.where(time < asleep, target, 0.0)
         current = np.where(time >= wake, target * (1 - np.exp(-np.maximum(time - wake, 0) / tau)), current)
         names.append(key)
@@ -478,16 +478,15 @@ def test_filter_steps_known_answer_and_order():
     lsb = 0.8 / 255
     joined, wide, narrow = 2e-6, 2.3e-6, 2.6e-6
     out = 0.8 + 0.2 * lsb * (time < joined) - 0.05 * lsb * (time > wide)
-    prefix = "v(xdut.xcore.xbias."
-    data = {"time": time, "v(out)": out, prefix + "join)": logic(time, joined),
-            prefix + "wide)": logic(time, 0, wide), prefix + "narrow)": logic(time, 0, narrow)}
+    data = {"time": time, "v(out)": out, "v(xdut.xcore.xwake.join)": logic(time, joined),
+            "v(xdut.xcore.wide)": logic(time, 0, wide), "v(xdut.xcore.narrow)": logic(time, 0, narrow)}
     stimuli_read = stimuli.WAKE_RELEASE_READ
     try:
         stimuli.WAKE_RELEASE_READ = 1e-6
         steps = measure.filter_steps(data, VDD, lsb, 1e-6)
         assert steps["join_step_lsb"] == pytest.approx(0.2, rel=1e-6)
         assert steps["bypass_step_lsb"] == pytest.approx(0.05, rel=1e-6)
-        data[prefix + "narrow)"] = logic(time, 0, 2.1e-6)
+        data["v(xdut.xcore.narrow)"] = logic(time, 0, 2.1e-6)
         with pytest.raises(measure.MeasureError):
             measure.filter_steps(data, VDD, lsb, 1e-6)
     finally:
@@ -596,3 +595,62 @@ def test_testmode_schedule_steps_across_the_carry():
         assert schedule_level(schedule, "rst", load) == 1
         resets = [at for at, level in schedule.events["rst"] if level == 0 and at < load]
         assert resets and all(schedule_level(schedule, "tck", at) == 0 for at in resets)
+
+
+# held-error wakes on the bias alone
+
+def drift_record(path, cases, excesses, tau, stop, name):
+    """out falls to 0 in each sleep and comes back at a final value of its own, off by
+    excess (a fraction of that final) decaying with tau."""
+    wakes = [wake for _, wake, _ in cases]
+    time = np.unique(np.concatenate([np.linspace(0, stop, 20001)] +
+                                    [wake + np.linspace(-1e-6, 6e-6, 70001) for wake in wakes]))
+    out = np.full_like(time, 0.8)
+    pd = np.zeros_like(time)
+    for (_, wake, _), (asleep, _, _, _, _), excess, final in zip(cases, stimuli.DRIFT_CASES * 8, excesses,
+                                                                 [0.8, 0.824, 0.8, 0.824] * 8):
+        sleeping = (time >= wake - 2e-6) & (time < wake)
+        out[sleeping] = 0.0
+        pd = np.maximum(pd, logic(time, wake - 2e-6, wake))
+        after = time >= wake
+        out[after] = final * (1 + excess * np.exp(-(time[after] - wake) / tau))
+    write(path / name, ["time", "v(o)", "v(pd)", "v(vbp)"], zip(time, out, pd, np.full_like(time, 0.55)))
+
+
+@pytest.mark.parametrize("excesses", [(0.01, -0.03, 0.002, 0.0), (0.002, 0.0, -0.03, 0.01)])
+def test_wakeup_drift_reads_the_worst_case(tmp_path, monkeypatch, excesses):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    tau = 40e-9
+    drift_record(tmp_path, stimuli.drift_wakes(), excesses, tau, stimuli.DRIFT_STOP, "wakeup_drift.dat")
+    figures = measure.bench_wakeup_drift(tmp_path)
+    expected = 0.03 * math.exp(-stimuli.DRIFT_READ / tau) * 255
+    assert figures["error_lsb"] == pytest.approx(expected, rel=3e-3)
+    assert figures["wakeup_ns"] == pytest.approx(tau * math.log(0.03 * 255 / 0.5) * 1e9, abs=0.5)
+
+
+def test_held_error_keeps_the_sign(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    cases = stimuli.held_wakes()
+    excesses = [0.01 * (-1) ** index for index in range(len(cases))]
+    drift_record(tmp_path, cases, excesses, 40e-9, stimuli.HELD_STOP, "held_error.dat")
+    offsets = measure.held_error_offsets(tmp_path)
+    assert offsets[0][0] == pytest.approx(0.2, abs=1e-9)
+    assert offsets[0][1] > 0 > offsets[1][1]
+    assert abs(offsets[0][1]) == pytest.approx(0.01 * math.exp(-5) * 255, rel=3e-3)
+
+
+def test_wakeup_long_drift_and_missing_column(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    asleep, wake = stimuli.LONG_SLEEP
+    time = np.unique(np.concatenate((np.linspace(0, stimuli.LONG_STOP, 2001), asleep + np.linspace(0, 20e-6, 201),
+                                     wake + np.linspace(-1e-6, 6e-6, 70001))))
+    out = np.where((time >= asleep) & (time < wake), 0.0, 0.8)
+    vbp = 0.55 + np.clip(time - asleep, 0, wake - asleep) * 2e-3
+    write(tmp_path / "wakeup_long.dat", ["time", "v(o)", "v(pd)", "v(vbp)"],
+          zip(time, out, logic(time, asleep, wake), vbp))
+    figures = measure.bench_wakeup_long(tmp_path)
+    assert figures["vbp_drift_mv"] == pytest.approx(2.0 * (wake - asleep - 10e-6 - 1e-9), rel=1e-3)
+    assert figures["error_lsb"] == pytest.approx(0.0, abs=1e-6)
+    write(tmp_path / "wakeup_long.dat", ["time", "v(o)", "v(pd)"], zip(time, out, logic(time, asleep, wake)))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_wakeup_long(tmp_path)

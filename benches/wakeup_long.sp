@@ -1,0 +1,34 @@
+Pemwake wakeup_long: pemwake_bias alone, one wake after a 1 s sleep
+.include ../circuit/pemwake_wake.spice
+.include ../circuit/pemwake_bias.spice
+.include fixture.spice
+.include stim/wakeup_long.spice
+
+vvdd vdd 0 {vdd}
+vvdrv vdrv 0 {vdd}
+vvss vss 0 0
+
+* the input buffer and the reference sink stay on their own supply
+xreference iref vss vdrv bench_iref
+
+xbpd pd_src vss vss vdrv vdrv pd sky130_fd_sc_hd__buf_2
+xwake vdd vss pd pd_n sleep awake iso wide narrow park boost boost_n late_n pemwake_wake
+xbias vdd vss iref vbp vbc pd pd_n sleep awake iso wide narrow park boost boost_n late_n pemwake_bias
+
+* the array's gate load: 255 unit sources and cascodes at full scale into a copy of RL
+xsource s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 m=255 mult=255 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode o vbc s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=255 mult=255 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload o vss vss sky130_fd_pr__res_high_po w=2.85 l=11.035
+cout o vss 1p
+
+* leakage of a few pA is of the size of the default gmin, so the held bias is simulated without it
+.option reltol=1e-4 gmin=1e-15
+.tran 1m {tstop} 0 1m
+.control
+save v(o) v(pd) v(vbp) v(xbias.vbpd)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup_long.dat v(o) v(pd) v(vbp) v(xbias.vbpd)
+.endc
+.end
