@@ -188,6 +188,79 @@ Held-vbp limit
    output is off by the droop until the join, 1.4 to 1.5 µs after wake-up, and then settles
    through the bypass. Only the 1 ms sleep is simulated.
 
+Wake-up in use
+--------------
+
+Every wake-up row was met with the bias held still, so the held bias was put to the test with
+the conditions that move in use, on ``pemwake_bias`` and ``pemwake_wake`` alone with a lumped
+255-unit load and a copy of RL (``signoff sim signoff/pemwake.toml BENCH --corner CORNER``, the
+circuit of commit 4eba37d with the wake controller split into its own cell, four corners, a few
+seconds a corner). The held value is corrected only at the join, 1.4 to 1.5 µs after pd falls,
+so every figure below is the stale held value itself:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, error 200 ns after pd falls at code 255
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - ``wakeup_drift``: iref moved by 3% during the sleep (four cases)
+     - 7.67 LSB
+     - 7.66 LSB
+     - 7.59 LSB
+     - 7.66 LSB
+   * - ``wakeup_supply``: vdd moved to the other end of its range mid-sleep
+     - (3.11 LSB, to 1.98 V)
+     - 8.42 LSB
+     - (5.10 LSB)
+     - 5.62 LSB
+   * - ``wakeup_long``: a 1 s sleep, gmin 1e-15
+     - 0.66 LSB
+     - 2.15 LSB
+     - 67.3 LSB
+     - 313 LSB
+
+The ``held_error`` bench steps iref by 0.2% to 10% before each of 14 wakes, and the error at
+200 ns is linear in the held error, about 2.5 LSB per percent at tt and at ss_hot, so the held
+bias serves only about 0.2% of drift, which is some 0.2 K of die temperature.
+
+Held chain, attempt 1
+   The plan of the wake-up budget: nref and ng held on their gates by opening each diode
+   connection and then cutting the current, the vbp diode's drain joined to its gate once vbc
+   has landed, the bypass closed through sleep, the 17 pF MOS capacitor taken off vbp. The
+   error was 80 to 82 LSB at tt (``wakeup_drift``, scratch circuit, not committed). Each held
+   gate stepped 70 to 80 mV at sleep entry (nref up, ng down, vbp up) as its devices went into
+   triode with their gates floating. At wake-up the diode switches closed at once with the
+   current switches, so the steps reversed only in part, and joining nref's drain and the iref
+   pin, which the chip's sink had pulled to vss, dragged nref from 0.61 to 0.44 V.
+
+Held chain, attempt 2
+   The diode connections closed 8 ns after the current switches, so every drain could return
+   while its gate still floated. nref came back to 0.62 V before the switch closed, but the
+   pin was still near vss, and closing the switch took nref to 0.45 V again: 87 LSB at tt.
+
+Held chain, attempt 3
+   One-finger and then full-size matched copies of the nref and ng diodes precharged the pin
+   and the drains for the first 30 ns, and two vbp units precharged the diode's drain until it
+   was joined. nref's dip fell to about 40 mV, but the precharge devices' own charge and the
+   diode drain (pulled to 1.45 V by the landing diode) kicked vbp when it was joined, and ng
+   followed nref's dip: 76 to 78 LSB at tt (scratch circuit, not committed). The reviewer's
+   findings B1 and B4 name the same two faults.
+
+Bound from a chain that never stops
+   To see whether the plan can work at all, a scratch deck kept the chain running through sleep
+   and vbp on the bypass, and stepped iref by 3% directly at the pin at the moment pd fell (a
+   step through the bench's sink would be slowed by the sink's own 1920 µm² mirror). The error
+   at 200 ns was 0.35 to 4.06 LSB with the 17 pF capacitor and 0.08 to 0.33 LSB without it, at
+   the four corners. So the chain's speed is enough once the MOS capacitor is off vbp, and what
+   the design lacks is a way to stop the chain in sleep that leaves no charge on its held
+   gates: every gate must float until every drain of its stage is back at its operating voltage,
+   and the iref pin must be charged without drawing on nref. No circuit that does this was built.
+   The wakeup_drift, wakeup_supply and wakeup_long rows stay open with the figures of the
+   circuit as built.
+
 Noise
 -----
 

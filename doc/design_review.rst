@@ -245,3 +245,185 @@ case, with the sleep and wake sequences a duty-cycled core produces.
        switch first opens.
      - ``startup`` and ``startup_late`` rows at every corner.
 
+
+Fourth review: the held bias in use
+-----------------------------------
+
+The whole CI was run on a clean clone, the circuit files were read netlist by netlist, and runs
+moved what the benches had held constant: sleep length, supply and die temperature. A budget of
+the wake-up that does not trust the held bias was then worked (``doc/wake_budget.rst``) and read
+by one more reviewer with only the specification, the architecture and that budget (B1 to B12
+below). Rows whose fix is *not built yet* are listed in ``signoff/pending``. The figures in the
+last column come from ``signoff sim`` on commit 4eba37d's circuit with the wake controller split
+into its own cell, bias with a lumped 255-unit load, at the four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R4.1
+     - high
+     - The held V_SG sits below the unit source's zero-temperature-coefficient point, so the
+       array current moves 0.9 to 1.1 %/K at a fixed vbp (2.3 to 2.7 LSB/K at code 255). A die
+       2 K cooler at wake-up is −5.6 LSB off 200 ns after pd falls.
+     - Not built yet. The value at 200 ns must come from iref through a faster chain joined at
+       wake-up. Two attempts are recorded in the design notes.
+     - ``wakeup_drift`` row at every corner: 7.1 to 7.7 LSB, pending.
+   * - R4.2
+     - high
+     - vbp creeps during a long sleep, and at ff_hot the floating filter resistor leaks away
+       and the off isolation switch pulls vbp down. After 1 s the output is 313 LSB off at
+       ff_hot and 67 LSB at ss_hot 200 ns after pd falls.
+     - Not built yet. A refresh about every 1 ms bounds every held node's drift.
+     - ``wakeup_long`` row (1 s sleep, gmin 1e-15) at every corner: 0.66 to 313 LSB, pending.
+   * - R4.3
+     - high
+     - The supply moves during sleep. vbp keeps its V_SG, but the chain's own V_SG moves with
+       vdd, so the held value is stale: 8.4 LSB (ss_cold, 1.62 to 1.98 V) and 5.6 LSB (ff_hot,
+       1.98 to 1.62 V) 200 ns after a 100 µs sleep.
+     - Not built yet. Re-acquisition at wake-up, and the chain's mirrors cascoded where the
+       headroom allows.
+     - ``wakeup_supply`` row at ss_cold and ff_hot, pending.
+   * - R4.4
+     - high
+     - A 100 µs supply ramp with pd low leaves out at 0 V for more than 100 µs, because the RC
+       supply-ready detector never fires and the chain locks into a zero-current state.
+     - Not built yet (power-on work that follows the wake-up).
+     - ``startup`` bench with 1 µs, 100 µs and 10 ms ramps, not built yet.
+   * - R4.5
+     - high
+     - Power-on with pd held high ties vbp to vbpd, which the power-down pull-up holds at vdd:
+       −255 LSB 200 ns after pd first falls.
+     - Not built yet. A power-on load with the array conducting into dump, whatever pd is.
+     - First wake after a ramp with pd high, in the wakeup bench, not built yet.
+   * - R4.6
+     - medium
+     - clk at 40 MHz in power-down toggles the register and the 19 driver latches: 25.9 µA at
+       ff_hot against 5 µA.
+     - Not built yet. clk and tck gated by pd with the kit's latch-based clock gate.
+     - ``powerdown`` row with clocks running, not built yet.
+   * - R4.7
+     - high
+     - A refresh that ties vbp to the chain while vbc is parked writes a conducting array's
+       value into an array that is off, and the next wake-up starts 50 to 80 LSB off.
+     - Every refresh and the power-on load run with vbc landed and every segment steered to
+       dump (not built yet).
+     - Refresh-phase cases on the bias with a lumped load, not built yet.
+   * - R4.8
+     - high
+     - A refresh every 50 µs from the rails costs 6 to 25 µA on average.
+     - A refresh about every 1 ms from held values (budget: 0.75 µA plus the timer).
+     - ``powerdown`` row averaged over whole refresh periods, not built yet.
+   * - R4.9
+     - high
+     - Re-acquisition from held chain nodes settles in cascade: with the chain as built a 3%
+       held error reaches 0.2% after 190 ns at tt in an ideal three-pole model, before any
+       switch kick.
+     - The 17 pF MOS capacitor on vbp is taken out in the plan, for τ(vbp) of 13 to 15 ns,
+       with 164 µV of noise at 125 C against 200 µV. The chain's kicks (B1, B4) stopped the
+       first two attempts.
+     - ``wakeup_drift`` and ``wakeup_mismatch`` at tt and ss_hot.
+   * - R4.10
+     - high
+     - A level detector that ends the power-on bypass as soon as it trips lets the filter in
+       while vdd still rises: 2 to 5 LSB 1 µs after a 100 µs ramp.
+     - Not built yet. vbp stays on the bypass until the supply has stopped rising.
+     - ``startup`` bench ramps, not built yet.
+   * - R4.11
+     - medium
+     - A whole-macro powerdown deck with a 40 MHz clock and a 1 ms refresh needs 0.5 to 2
+       CPU-hours a corner.
+     - The row becomes the sum of three short runs (clocks on the logic and drivers alone,
+       refresh charge on the bias deck, static current on the whole macro).
+     - ``powerdown`` row, not built yet.
+   * - B1
+     - high
+     - A held diode's drain runs to a rail in sleep, and joining it to its gate at wake-up puts
+       11 to 22% on nref, 3 to 6% on ng and 8 to 11% on vbp, so a 3% held error reaches 0.2%
+       only after 213 to 228 ns at ss_hot. Attempt 1 showed it: each held node also stepped 70
+       to 80 mV at sleep entry as its devices went into triode.
+     - Keep each diode's drain at its gate voltage through sleep, or let every held gate float
+       until its drains are back at their operating points. Not built yet.
+     - ``wakeup_drift`` at every corner, with the steps on nref, ng and vbp probed.
+   * - B2
+     - high
+     - The τ table takes C from the devices' gate capacitance only. The wiring and junctions on
+       vbp stay when the MOS capacitor goes, about 20 pF in all, so τ(vbp) is 20 to 24 ns and
+       a 5% held error at ss_hot settles at 204 ns.
+     - Take node capacitance from the extracted array and drawn wiring. Raise the diode's gm
+       if 15 ns is needed, and count the current in the refresh budget.
+     - A small-step run on the extracted array at ss_hot fitting τ(vbp), not run yet.
+   * - B3
+     - high
+     - Only the narrow bypass switch joins vbp to the diode at wake-up, and its 1.7 to 3.5 kΩ
+       on 11 to 18 pF adds 19 to 63 ns to τ(vbp).
+     - Close the wide switch on the pd fall as well, and keep the two-step release.
+     - The ``wakeup_drift`` bench at ss_cold and ff_hot.
+   * - B4
+     - high
+     - The chip's sink pulls the iref pin to vss while the pin switch is open, and joining the
+       pin to the held nref at wake-up moves nref 9 to 58 mV for 50 to 200 fF on the pin.
+       Attempt 2 showed nref falling from 0.61 to 0.45 V at tt.
+     - Recharge the pin from a replica diode before the nref diode switch closes, and state
+       the largest pin capacitance in the datasheet. Not built yet.
+     - ``wakeup_drift`` with 0.2 and 1 pF on the iref source, not built yet.
+   * - B5
+     - high
+     - The plan does not order the diode switch against the vbc park and the sink at sleep
+       entry; 1 ns of overlap stores 5 to 8% of full scale on vbp.
+     - Open the diode switch first, then park vbc and cut the sink after a break-before-make
+       delay that holds at ss_cold and ff_hot.
+     - Refresh-phase cases with pd moving at each step of the sequence, not built yet.
+   * - B6
+     - medium
+     - The ng diode switch leaks subthreshold current as well as junction current, 0.9 to
+       1.3 mV/ms on 5.8 pF at ff_hot against a 1 mV budget.
+     - A stacked long-channel switch with its middle node held, or no V_DS across it in
+       sleep.
+     - ``wakeup_long`` at ff_hot and ss_hot with gmin 1e-15, per held node.
+   * - B7
+     - medium
+     - A diode probe on the pin and an inverter cannot tell iref present from absent at
+       ss_cold and ff_hot, and a misread closes the chain with no iref (−255 LSB).
+     - A weak current-source pull-up of about 1 µA against iref, so the pin goes to a rail
+       either way.
+     - A refresh with iref at 0 and 10 µA at every corner, not built yet.
+   * - B8
+     - medium
+     - With iref absent every refresh is skipped and nothing bounds the drift, and the plan
+       does not flag the state.
+     - A stale flag on a skipped refresh, and a full load once iref returns. The datasheet
+       states that 200 ns holds after a completed refresh.
+     - Refresh-phase cases with iref absent for three periods, not built yet.
+   * - B9
+     - high
+     - The plan defines no power-on load, so with pd high from power-on the held nodes carry
+       power-up values until the first refresh.
+     - A load on the level detector's rising edge, with the array into dump and the bypass
+       closed, whatever pd is.
+     - ``startup`` bench with pd held high, not built yet.
+   * - B10
+     - medium
+     - The power-down sum leaves out the clock gates, the supply detector and the timer's
+       spread. A period 40% short at ff_hot gives 4.85 µA before the detector.
+     - Give the timer a period window at every corner and budget both ends.
+     - ``powerdown`` row with clocks running and the refresh charge over the simulated period.
+   * - B11
+     - medium
+     - Refresh-phase runs that wait for a 1 ms timer take 5 to 15 minutes each, over 2
+       CPU-hours in all.
+     - Set the timer's state by .ic so the first refresh fires within 2 µs, and measure the
+       period in its own short bench.
+     - CI prints each bench's run time.
+   * - B12
+     - medium
+     - A 100 µs sleep holds no refresh, so a supply move inside it carries the chain's whole
+       2.1 to 3.1% to the wake-up.
+     - Start a refresh when the supply detector sees vdd move by a set step, or state the move
+       as a condition.
+     - ``wakeup_supply`` at ss_cold and ff_hot.
