@@ -238,10 +238,7 @@ def held_wakes(data, cases, read, vdd=None):
         figures[f"error_{key}_lsb"] = abs(sample(time, out, edge + read) - final) / lsb
         offsets[name] = (sample(time, out, edge + read) - final) / lsb
         inside = time <= window[1]
-        try:
-            figures[f"wakeup_{key}_ns"] = settle_time(time[inside], out[inside], edge, final, 0.5 * lsb) * 1e9
-        except MeasureError:
-            figures[f"wakeup_{key}_ns"] = 0.0
+        figures[f"wakeup_{key}_ns"] = settle_time(time[inside], out[inside], edge, final, 0.5 * lsb) * 1e9
     figures["error_lsb"] = max(value for name, value in figures.items() if name.startswith("error_"))
     figures["wakeup_ns"] = max(value for name, value in figures.items() if name.startswith("wakeup_"))
     return figures, offsets
@@ -253,7 +250,7 @@ def bench_wakeup_drift(directory):
 
 def held_error_offsets(directory, vdd=None):
     """Held error in percent of iref against the signed output error a read time after the wake."""
-    cases = stimuli.held_wakes()
+    cases = stimuli.held_error_wakes()
     _, offsets = held_wakes(load(directory / "held_error.dat"), cases, stimuli.DRIFT_READ, vdd)
     return [(float(name.rstrip("%")), offsets[name]) for name, _, _ in cases]
 

@@ -275,8 +275,8 @@ def held_error():
     return drifted("held_error", held_cases(), HELD_STOP)
 
 
-def held_wakes():
-    return [(name, wake, (wake + DRIFT_FINAL[0], wake + DRIFT_FINAL[1])) for name, _, _, wake, _ in held_cases()]
+def held_error_wakes():
+    return final_windows([(name, wake) for name, _, _, wake, _ in held_cases()])
 
 
 def wakeup_drift():
@@ -298,19 +298,21 @@ def drifted(name, cases, stop):
     return schedule
 
 
+def final_windows(wakes):
+    """Name, wake edge and final-value window of each (name, wake) case."""
+    return [(name, wake, (wake + DRIFT_FINAL[0], wake + DRIFT_FINAL[1])) for name, wake in wakes]
+
+
 def drift_wakes():
-    """Name, wake edge and final-value window of each held-error case."""
-    return [(name, wake, (wake + DRIFT_FINAL[0], wake + DRIFT_FINAL[1])) for name, _, _, wake, _ in DRIFT_CASES]
+    return final_windows([(name, wake) for name, _, _, wake, _ in DRIFT_CASES])
 
 
 def supply_wakes():
-    wake = SUPPLY_SLEEP[1]
-    return [("moved", wake, (wake + DRIFT_FINAL[0], wake + DRIFT_FINAL[1]))]
+    return final_windows([("moved", SUPPLY_SLEEP[1])])
 
 
 def long_wakes():
-    wake = LONG_SLEEP[1]
-    return [("long", wake, (wake + DRIFT_FINAL[0], wake + DRIFT_FINAL[1]))]
+    return final_windows([("long", LONG_SLEEP[1])])
 
 
 def wakeup_supply():

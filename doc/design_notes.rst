@@ -249,6 +249,15 @@ Held chain, attempt 3
    followed nref's dip: 76 to 78 LSB at tt (scratch circuit, not committed). The reviewer's
    findings B1 and B4 name the same two faults.
 
+Held chain, attempt 4
+   Two other ways of stopping the chain were tried on the bias deck at tt (scratch circuits, not
+   committed). A shared source switch under each pair, opened after its diode connection, let
+   the floating source creep down through the channels and took the held gate with it: nref
+   fell from 0.61 to −0.23 V and ng rose to 1.06 V over an 8 µs sleep (85.6 LSB). With the
+   nref diode left connected and restarting at each wake-up, so that it charges the pin itself,
+   and only the mirror's gate held, nref still carried the mirror's triode step of 70 mV through
+   the sleep and met the restarted diode 25 mV low, and ng 60 mV low: 88 to 94 LSB.
+
 Bound from a chain that never stops
    To see whether the plan can work at all, a scratch deck kept the chain running through sleep
    and vbp on the bypass, and stepped iref by 3% directly at the pin at the moment pd fell (a
@@ -259,7 +268,7 @@ Bound from a chain that never stops
    gates: every gate must float until every drain of its stage is back at its operating voltage,
    and the iref pin must be charged without drawing on nref. No circuit that does this was built.
    The wakeup_drift, wakeup_supply and wakeup_long rows stay open with the figures of the
-   circuit as built.
+   circuit as built, which are also the best of the four attempts.
 
 Noise
 -----

@@ -272,7 +272,7 @@ into its own cell, bias with a lumped 255-unit load, at the four corners.
        array current moves 0.9 to 1.1 %/K at a fixed vbp (2.3 to 2.7 LSB/K at code 255). A die
        2 K cooler at wake-up is −5.6 LSB off 200 ns after pd falls.
      - Not built yet. The value at 200 ns must come from iref through a faster chain joined at
-       wake-up. Two attempts are recorded in the design notes.
+       wake-up. Four attempts are recorded in the design notes.
      - ``wakeup_drift`` row at every corner: 7.1 to 7.7 LSB, pending.
    * - R4.2
      - high
@@ -326,7 +326,7 @@ into its own cell, bias with a lumped 255-unit load, at the four corners.
        switch kick.
      - The 17 pF MOS capacitor on vbp is taken out in the plan, for τ(vbp) of 13 to 15 ns,
        with 164 µV of noise at 125 C against 200 µV. The chain's kicks (B1, B4) stopped the
-       first two attempts.
+       first attempts.
      - ``wakeup_drift`` and ``wakeup_mismatch`` at tt and ss_hot.
    * - R4.10
      - high

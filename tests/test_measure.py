@@ -600,8 +600,8 @@ def test_testmode_schedule_steps_across_the_carry():
 # held-error wakes on the bias alone
 
 def drift_record(path, cases, excesses, tau, stop, name):
-    """out falls to 0 in each sleep and comes back at a final value of its own, off by
-    excess (a fraction of that final) decaying with tau."""
+    """out falls to 0 in each sleep and comes back within 5 ns to a final value of its own, off
+    by excess (a fraction of that final) decaying with tau."""
     wakes = [wake for _, wake, _ in cases]
     time = np.unique(np.concatenate([np.linspace(0, stop, 20001)] +
                                     [wake + np.linspace(-1e-6, 6e-6, 70001) for wake in wakes]))
@@ -613,7 +613,8 @@ def drift_record(path, cases, excesses, tau, stop, name):
         out[sleeping] = 0.0
         pd = np.maximum(pd, logic(time, wake - 2e-6, wake))
         after = time >= wake
-        out[after] = final * (1 + excess * np.exp(-(time[after] - wake) / tau))
+        since = time[after] - wake
+        out[after] = final * (1 + excess * np.exp(-since / tau) - np.exp(-since / 5e-9))
     write(path / name, ["time", "v(o)", "v(pd)", "v(vbp)"], zip(time, out, pd, np.full_like(time, 0.55)))
 
 
@@ -630,7 +631,7 @@ def test_wakeup_drift_reads_the_worst_case(tmp_path, monkeypatch, excesses):
 
 def test_held_error_keeps_the_sign(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    cases = stimuli.held_wakes()
+    cases = stimuli.held_error_wakes()
     excesses = [0.01 * (-1) ** index for index in range(len(cases))]
     drift_record(tmp_path, cases, excesses, 40e-9, stimuli.HELD_STOP, "held_error.dat")
     offsets = measure.held_error_offsets(tmp_path)
