@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pemwake.toml
 BENCHES := transfer step wakeup linearity noise power powerdown startup startup_late \
 	segments headroom loop hold mux_ron mux_stress mux_dwell bias_hold burst_hold model testmode \
-	wakeup_drift wakeup_supply wakeup_long
+	wakeup_drift wakeup_supply wakeup_long held_error timer
 CROSSINGS := ss_cold_low,ss_hot_low,ff_hot_lowv_low,ff_hot_lowv_high,ff_cold_high,sf,fs
 CROSSINGS_FF := ff_hot_lowv_low,ff_hot_lowv_high,ff_cold_high
 JOBS ?= $(shell nproc)

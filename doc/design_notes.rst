@@ -270,6 +270,61 @@ Bound from a chain that never stops
    The wakeup_drift, wakeup_supply and wakeup_long rows stay open with the figures of the
    circuit as built, which are also the best of the four attempts.
 
+Refresh timer
+-------------
+
+The refresh that the held bias needs in a long sleep is not built, but its timer is
+(``circuit/pemwake_timer.spice``, not yet in the macro). A 1.9 pF MIM capacitor is charged to
+vdd and drains through about 16 MΩ of res_high_po. A long-channel Schmitt trigger sets a latch
+when it has fallen to about 0.45 V, the latch's pulse recharges it, and a second small RC ends
+the pulse after 1.5 to 2.3 µs. Four kit flip-flops divide by 16, and a fifth arms the tick at
+the first wrap, so the first tick comes one whole period after sleep rises. While sleep is low
+both capacitors are held at vss and the logic is cleared. Figures from ``signoff sim`` of the
+timer bench at the four corners (scratch configuration, before it joined signoff/pemwake.toml):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Period
+     - Tick width
+     - Current, one period
+     - Current, sleep low
+   * - tt
+     - 989 µs
+     - 1.65 µs
+     - 0.127 µA
+     - 0.27 nA
+   * - ss_cold
+     - 1333 µs
+     - 1.95 µs
+     - 0.075 µA
+     - 0.19 nA
+   * - ss_hot
+     - 1220 µs
+     - 2.31 µs
+     - 0.098 µA
+     - 0.96 nA
+   * - ff_hot
+     - 810 µs
+     - 1.54 µs
+     - 0.268 µA
+     - 40.5 nA
+
+gmin 1e-15 moves none of these at ff_hot. Half of the current recharges the timing capacitor.
+The timer holds about 19,500 µm of 0.35 µm resistor and 1,126 µm² of MIM, more than the
+array's area, which the layout of the refresh will have to revisit. Mismatch, a supply ramp
+and sleep falling inside a cycle were not simulated.
+
+Counter miscounted at the default tolerances
+   The flip-flop nodes hold a few fC, so with the default chgtol and trtol one step covered a
+   whole ripple and the count came out wrong. The bench sets reltol 1e-4, chgtol 1e-16 and
+   trtol 1, which counts correctly at every corner.
+
+Solver stalls at ss in the narrow bin
+   nfets 0.42 µm wide and 8 to 20 µm long have a negative pclm in the kit model at ss, and the
+   runs stopped with a timestep too small. Every long device of the timer is 0.6 µm wide.
+
 Noise
 -----
 
