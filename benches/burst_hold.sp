@@ -21,8 +21,9 @@ xload o vss vss sky130_fd_pr__res_high_po w=2.85 l=11.035
 * the operating point is awake and joined; the last wake is at 9.6 us and joins about 1.5 us later
 * vbp floats through the whole burst, so a charge error of the solver stays on it. at reltol 1e-4
 * and the default chgtol each cycle lost 51 to 103 uV at ss_hot, and the loss fell to about 1 uV
-* as the tolerances were tightened, so this bench runs with the tight ones
-.option reltol=1e-6 chgtol=1e-18 method=gear
+* as the tolerances were tightened, so this bench runs with the tight ones. chgtol 1e-18 stopped
+* on a timestep too small at a pd edge at ss_cold and ff_hot; 1e-17 reads the same figures
+.option reltol=1e-6 chgtol=1e-17 method=gear
 .tran 1n {tstop} 0 20n
 .control
 run

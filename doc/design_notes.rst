@@ -177,6 +177,15 @@ Held value over short bursts (attempt 2): a solver charge error
    benches keep reltol 1e-4: each of them holds vbp through one sleep at most, where the same
    error is one cycle's 0.1 LSB or less.
 
+Burst bench stopped on a timestep too small
+   With the wake controller in a cell of its own, the burst_hold bench stopped at ss_cold on a
+   timestep too small at a pd edge (CI run of de78266, clean clone), and at ff_hot when its
+   maximum step was cut to 10 ns. The netlist is the same devices in another order, so the
+   solver's path changed. chgtol is now 1e-17 in place of 1e-18, at reltol 1e-6 with gear, and
+   the row reads 0.0006 LSB at tt, 0.0087 at ss_cold, 0.109 at ss_hot and 0.098 at ff_hot,
+   against 0.00003, 0.0085, 0.110 and 0.100 before (``signoff sim`` at the four corners), with
+   the same drift of about 0.001 LSB a cycle.
+
 Little room in the late start-up at ss_hot
    The CI run of e43a934 read 0.49 LSB at ss_hot for start-up with a late pd (limit 0.5), and
    0.078 LSB at ss_cold; the saturation margin is 50.2 mV at ss_cold (limit 50 mV). Neither
