@@ -242,11 +242,15 @@ def wakeup_mismatch():
     return schedule
 
 
-def bias_hold():
-    schedule = Schedule("bias_hold", stop=HOLD_STOP)
-    schedule.set("pd", HOLD_SLEEP[0], 1)
-    schedule.set("pd", HOLD_SLEEP[1], 0)
+def one_sleep(name, sleep, stop):
+    schedule = Schedule(name, stop=stop)
+    schedule.set("pd", sleep[0], 1)
+    schedule.set("pd", sleep[1], 0)
     return schedule
+
+
+def bias_hold():
+    return one_sleep("bias_hold", HOLD_SLEEP, HOLD_STOP)
 
 
 def burst_hold():
@@ -316,19 +320,14 @@ def long_wakes():
 
 
 def wakeup_supply():
-    schedule = Schedule("wakeup_supply", stop=SUPPLY_STOP)
-    schedule.set("pd", SUPPLY_SLEEP[0], 1)
-    schedule.set("pd", SUPPLY_SLEEP[1], 0)
+    schedule = one_sleep("wakeup_supply", SUPPLY_SLEEP, SUPPLY_STOP)
     first, last = (f"{time * 1e6:.4f}u" for time in SUPPLY_MOVE)
     schedule.analog.append(f"vvdd vdd 0 pwl(0 {{vdd}} {first} {{vdd}} {last} {{vdd_moved}} {SUPPLY_STOP * 1e6:.4f}u {{vdd_moved}})")
     return schedule
 
 
 def wakeup_long():
-    schedule = Schedule("wakeup_long", stop=LONG_STOP)
-    schedule.set("pd", LONG_SLEEP[0], 1)
-    schedule.set("pd", LONG_SLEEP[1], 0)
-    return schedule
+    return one_sleep("wakeup_long", LONG_SLEEP, LONG_STOP)
 
 
 def power():
