@@ -73,10 +73,13 @@ sequencer: logic
 	$(PYTHON) benches/sequencer.py
 	$(PYTHON) benches/reset.py
 
-# the datasheet's plots and table of characteristics from one signoff run's folder; the
+# the datasheet's plots and table of characteristics from one signoff run's folder, and the
+# held-error plot from a run of its own bench, which no row of the signoff run needs; the
 # layout plot is rendered again whenever the array that the layout script draws has changed
 datasheet: doc/pemwake_array.png
 	$(PYTHON) scripts/datasheet_plots.py $(RUN) --out doc
+	$(SIGNOFF) sim $(CONFIG) held_error --corner tt,ss_hot --samples 0 --out build/held_error
+	$(PYTHON) scripts/datasheet_plots.py build/held_error --out doc --only held_error
 	$(PYTHON) scripts/datasheet_table.py $(RUN)/values.csv --run "$(RUN_NAME)" -o doc/datasheet_figures.rst
 
 clean:

@@ -202,7 +202,10 @@ def noise(run, out, log):
     return save(figure, out, "pemwake_noise.png", log)
 
 
+# plots of a signoff run's spec folder; held_error reads a signoff sim folder of its own bench,
+# which no row of the run needs
 PLOTS = {"linearity": linearity, "wakeup": wakeup, "step": step, "noise": noise, "held_error": held_error}
+RUN_PLOTS = ["linearity", "wakeup", "step", "noise"]
 
 
 def main(argv):
@@ -220,7 +223,7 @@ def main(argv):
         if not LAYOUT_PNG.is_file():
             raise PlotError(f"no layout plot {LAYOUT_PNG}: make doc/pemwake_array.png renders it")
         out.mkdir(parents=True, exist_ok=True)
-        for name in arguments.only or PLOTS:
+        for name in arguments.only or RUN_PLOTS:
             PLOTS[name](run, out, log)
     except (PlotError, measure.MeasureError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
