@@ -79,7 +79,7 @@ sequencer: logic
 datasheet: doc/pemwake_array.png
 	$(PYTHON) scripts/datasheet_plots.py $(RUN) --out doc
 	$(SIGNOFF) sim $(CONFIG) held_error --corner tt,ss_hot --samples 0 --out build/held_error
-	$(PYTHON) scripts/datasheet_plots.py build/held_error --out doc --only held_error
+	$(PYTHON) scripts/datasheet_plots.py build/held_error/spec --out doc --only held_error
 	$(PYTHON) scripts/datasheet_table.py $(RUN)/values.csv --run "$(RUN_NAME)" -o doc/datasheet_figures.rst
 
 clean:
