@@ -9,7 +9,7 @@ does not depend on the code, and the output spans 0 to 0.8 V at tt into the dete
 input. A test mode connects the output to an analog pad through a bootstrapped transmission gate
 while a sequencer steps the code on the tester's clock.
 
-Every figure in this datasheet comes from the CI run of commit f3e39a1 named under Electrical
+Every figure in this datasheet comes from the CI run of commit 000e0e2 named under Electrical
 characteristics, and says whether the deck ran the schematic with the extracted array, a
 block's schematic alone, the Python model, Icarus or the OpenROAD flow.
 
@@ -34,7 +34,12 @@ operating voltage. When pd falls only vbc has to move, and a boost copy of its b
 within tens of nanoseconds. The matched reference chain restarts behind the isolated vbp, and is
 joined to it again 1.4 to 1.5 µs after wake-up (bias_hold bench, schematic of the bias
 generator) through a bypass that is released in two steps.
-A 5.3 MΩ res_high_po filter then keeps the reference chain's noise off the output.
+A 5.3 MΩ res_high_po filter then keeps the reference chain's noise off the output. The wake
+controller (pemwake_wake) times these steps, and pemwake_bias holds the analog bias alone.
+
+Until the join the output is set by the held vbp and not by iref, so the 200 ns wake-up holds
+only while nothing that sets the array current moves during the sleep. The conditions are
+given under Wake-up conditions below.
 
 Block diagram
 -------------
@@ -42,8 +47,8 @@ Block diagram
 ::
 
     iref ──► pemwake_bias ──vbp,vbc──► pemwake_array (255 unit cells, 15 × 16 + 8 + 4 + 2 + 1)
-    pd   ──►  (held vbp, vbc boost           │ 19 segments
-              on wake-up and power-on)       ▼
+    pd   ──► pemwake_wake ──►  (held vbp,    │ 19 segments
+             (wake timers)     vbc boost)    ▼
     clk, tck, tm, rst_n ─► pemwake_logic ──► 19 pemwake_driver ──► 19 pemwake_switch
     code[7:0] ──────────►  (register, sequencer,      dclk                │ out    │ dump
                             clock mux, decoder)         pemwake_load: RL ◄┘  RD ◄──┘
@@ -138,18 +143,55 @@ The corners of the characteristics below are tt (27 °C, 1.8 V), ss_cold (−40 
 ss_hot (125 °C, 1.62 V) and ff_hot (125 °C, 1.98 V), with the resistor and capacitor corners of
 the kit that go with each (high at ss, low at ff).
 
+Wake-up conditions
+------------------
+
+The held vbp is corrected only at the join, 1.4 to 1.5 µs after pd falls. Until then the output
+carries whatever error the held bias has gathered during the sleep, about 2.5 LSB at code 255
+for each percent of held error (held_error bench at tt and ss_hot, plot below). The 200 ns
+wake-up to 0.5 LSB therefore holds only under these conditions between sleep entry and wake-up:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 25 40
+
+   * - Condition
+     - Largest change
+     - Measured
+   * - Die temperature
+     - about 0.2 K
+     - 2.3 to 2.7 LSB/K at code 255 for the array at a fixed vbp (design review, R4.1); iref moved
+       by 3% during the sleep gives 7.6 to 7.7 LSB at 200 ns at every corner (wakeup_drift)
+   * - Supply vdd
+     - about 20 mV
+     - a move to the other end of the supply range gives 8.4 LSB at ss_cold and 5.6 LSB at
+       ff_hot (wakeup_supply)
+   * - Sleep length
+     - 1 ms simulated and met
+     - after 1 s, 0.66 LSB at tt, 2.1 LSB at ss_cold, 67 LSB at ss_hot and 313 LSB at ff_hot
+       (wakeup_long, gmin 1e-15)
+
+iref need not be present while pd is high, and no refresh runs in power-down, so the power-down
+current holds no refresh share. Outside these conditions the output is right only after the
+join, within about 1.8 µs at tt and 2.4 µs at ss_hot. The rows wakeup_drift, wakeup_supply and
+wakeup_long hold the ±3% drift, a full supply move and a 1 s sleep to 0.5 LSB at 200 ns and are
+open. Every figure in this section comes from the CI run named under Electrical
+characteristics (bias and wake controller schematics with a lumped 255-unit load).
+
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from one CI run of commit f3e39a1 on a clean clone
-(``CI=true HOME=$(mktemp -d) bash .ci/run``, 45 minutes on 8 cores on 25 December 2026), whose
-verdict was SIGNOFF OPEN with one open row, mux_stress. Min and Max are taken over the corners
+Every figure in this section comes from one CI run of commit 000e0e2 on a clean clone
+(``CI=true HOME=$(mktemp -d) bash .ci/run``, 72 minutes on 8 cores on 25 December 2026),
+whose verdict was SIGNOFF OPEN with four open rows: mux_stress, wakeup_drift, wakeup_supply and
+wakeup_long. Min and Max are taken over the corners
 and mismatch samples that the row runs, and Typ is the figure at tt, or the median of the tt
 samples; a row run at one corner gives that corner's figure. The Source column says what made
 each figure. "ngspice: schematic, extracted array" is a deck of the whole core, in which the
 array is Magic's C-only extraction of its drawn layout and every other block is its schematic
-with estimated wire loads. "ngspice: schematic" is a deck of one or two blocks on their
-schematics. "model" is the Python model of ``model/pemwake_model.py``, its inputs simulated in
+with estimated wire loads. "ngspice: schematic" is a deck of one to three blocks on their
+schematics (the held-bias rows run the bias and the wake controller with a lumped 255-unit
+load, and the timer rows the timer alone). "model" is the Python model of ``model/pemwake_model.py``, its inputs simulated in
 the same run. The logic rows come from Icarus (on the RTL, and on the synthesised netlist for
 the reset row) and from the stock OpenROAD flow. The table lists the rows of the specification
 and the project's own rows (headroom, startup_late and those after it), whose limits are the
@@ -157,13 +199,18 @@ project's.
 
 .. include:: datasheet_figures.rst
 
-Three rows were not met in that run, each on the schematic with the extracted array:
+Six rows were not met in that run:
 
 * mux_stress, a row of the project's own: the largest voltage across two terminals of a test
   mux device is 2.040 V at ff_hot against 1.98 V, across the output of a plate inverter
   (xplatea_n) and vss, where the inverter's own gate charge kicks its output past vdd. The
   supply itself is 1.98 V at ff_hot, so the row leaves no room for any node that leaves the
   rails. Three attempts are recorded in the design notes, and the row stays open.
+* wakeup_drift, wakeup_supply and wakeup_long, rows of the project's own on the bias and the
+  wake controller: the held bias is corrected only at the join, so a 3% drift leaves 7.67 LSB,
+  a supply move across the range 8.42 LSB (ss_cold), and a 1 s sleep 313 LSB (ff_hot) 200 ns
+  after pd falls. Four attempts are recorded in the design notes, and the rows stay open. The
+  wake-up conditions above state what the wake-up serves today.
 * The stretch wake-up of 100 ns: 106.9 ns at ss_hot (81.6 ns at tt). The 200 ns limit is met.
 * The stretch DNL of 0.3 LSB: 0.400 LSB in the worst of the 20 samples at tt, and 2 of the 20
   samples above 0.3 LSB. The 0.5 LSB limit is met.
@@ -182,14 +229,14 @@ clk and code
 
 pd
    The output is within 0.5 LSB of its value at full scale 200 ns after pd falls, after any
-   sleep up to 1 ms. The reference chain is joined to the held vbp 1.43 µs (ff_hot) to 1.52 µs
-   (tt) after pd falls (bias_hold bench, schematic of the bias generator), and an awake period
-   shorter than that leaves vbp held without a refresh. vbp droops by 0.025 mV over a 1 ms sleep
-   at ff_hot, which leaves the output 0.054 LSB off at full scale (bias_hold bench, schematic of
-   the bias generator), so by extrapolation a sleep of about 10 ms or more can leave the output
-   off by more than 0.5 LSB until the join. Only the 1 ms sleep is simulated. Eight 300 ns
-   sleeps in a row, each after 600 ns awake and so without a join, leave the output at most
-   0.110 LSB off (burst_hold bench, ss_hot, schematic of the bias generator).
+   sleep up to 1 ms, under the wake-up conditions above. The reference chain is joined to the
+   held vbp 1.43 µs (ff_hot) to 1.52 µs (tt) after pd falls (bias_hold bench, schematic of the
+   bias generator), and an awake period shorter than that leaves vbp held without a refresh.
+   vbp droops by 0.025 mV over a 1 ms sleep at ff_hot, which leaves the output 0.054 LSB off at
+   full scale (bias_hold bench, schematic of the bias generator), and 158 mV over 1 s (313 LSB,
+   wakeup_long). Eight 300 ns sleeps in a row, each after 600 ns awake and so without a join,
+   leave the output at most 0.110 LSB off (burst_hold bench, ss_hot, schematic of the bias
+   generator).
 
 rst_n
    rst_n is asynchronous. While it is low the register holds code 0, and the output follows
@@ -262,9 +309,11 @@ so the macro's area is not known.
 Plots
 -----
 
-``make datasheet`` draws the first four plots with ``scripts/datasheet_plots.py`` from the data
-of the CI run of commit f3e39a1, and renders the layout with ``layout/render_png.py`` from the
-GDS that ``layout/pemwake_array.py`` draws.
+``make datasheet`` draws the first five plots with ``scripts/datasheet_plots.py``, four from the
+data of the CI run of commit 000e0e2 and the held-error plot from ``signoff sim`` of its own
+bench, which no row of the run needs, on commit 560dad8, whose circuits and benches are those
+of the run. It renders the layout with
+``layout/render_png.py`` from the GDS that ``layout/pemwake_array.py`` draws.
 
 .. figure:: pemwake_linearity.png
 
@@ -275,6 +324,12 @@ GDS that ``layout/pemwake_array.py`` draws.
 .. figure:: pemwake_wakeup.png
 
    Wake-up at code 255 after a 1 ms sleep at every corner (wakeup bench, schematic with the extracted array).
+
+.. figure:: pemwake_held_error.png
+
+   Error 200 ns after pd falls at code 255 against the held error, iref stepped by 0.2 to 10%
+   during a sleep (held_error bench, tt and ss_hot, schematics of the bias and the wake
+   controller with a lumped 255-unit load).
 
 .. figure:: pemwake_step.png
 

@@ -493,6 +493,13 @@ Transient steps pinned at the print step
    step (1 ns, or 1 µs in the long quiet tails of the wakeup and startup benches), which cut the
    same stretch to 213 points and 2.6 s.
 
+Runs over the 10 minute cap
+   The CI run of commit 000e0e2 took 72 minutes on 8 cores, against 45 minutes for the run of
+   f3e39a1, and three decks ran longer than 10 minutes in it: testmode at ff_hot (949 s),
+   startup_late at ss_cold (726 s) and the longest linearity sample (649 s). The whole-core
+   decks are the ones of the earlier run, and the benches added since then take about 13
+   CPU-minutes in all, most of it the timer. The cause of the rest was not looked for.
+
 Static sweeps with the logic in the loop
    A .dc sweep of the core over its codes needed about 350 Newton iterations a point, with
    gmin stepping at nearly every code, because every code change flips latches and buffer

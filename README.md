@@ -14,14 +14,22 @@ of its branch lands it within tens of nanoseconds. The matched reference chain r
 the isolated vbp and is joined to it again 1.5 µs later, through a bypass that is released in
 two steps, and a 5.3 MΩ filter then keeps the chain's noise off the output. Every awake period
 longer than the join time refreshes the held value, which droops by 0.025 mV over a 1 ms sleep
-at ff_hot (bias_hold bench, schematic of the bias generator, CI run of f3e39a1).
+at ff_hot (bias_hold bench, schematic of the bias generator, CI run of 000e0e2). A wake
+controller of its own (pemwake_wake) times these steps.
+
+Until the join the output comes from the held vbp and not from iref, so the 200 ns wake-up holds
+only while the die temperature stays within about 0.2 K and the supply within about 20 mV of
+their values at sleep entry, for sleeps of the order of a millisecond. A 3% drift of the held
+bias leaves 7.6 LSB at 200 ns, and a 1 s sleep 313 LSB at ff_hot. The rows that hold the
+wake-up to drift, supply moves and long sleeps are open, and the refresh that they need is not
+built yet (its timer is, `circuit/pemwake_timer.spice`).
 
 ## Block diagram
 
 ```
  iref ──► pemwake_bias ──vbp,vbc──► pemwake_array (255 unit cells: 15 × 16 + 8 + 4 + 2 + 1)
- pd   ──►  (boost window on pd fall       │ 19 segments
-            and on power-on)              ▼
+ pd   ──► pemwake_wake ──► (boost window  │ 19 segments
+          on pd fall and on power-on)     ▼
  clk, tck, tm, rst_n ──► pemwake_register ──q──► pemwake_decoder ──► 19 pemwake_driver ──► 19 pemwake_switch
  code[7:0] ────────────►  (sequencer,       dclk ─────────────────────────┘                    │ out  │ dump
                            clock mux)                        pemwake_load: RL ◄────────────────┘ RD ◄─┘
@@ -47,13 +55,14 @@ at ff_hot (bias_hold bench, schematic of the bias generator, CI run of f3e39a1).
 
 `doc/datasheet.rst` is the reference manual: ports, operating conditions, the table of
 characteristics with minimum, typical and maximum, timing, the wake-up and test-mode sequences,
-area and plots. Every figure below comes from one `.ci/run` of commit f3e39a1 on a clean clone
-(45 minutes on 8 cores, verdict SIGNOFF OPEN with one open row, mux_stress), at the corners tt
+area and plots. Every figure below comes from one `.ci/run` of commit 000e0e2 on a clean clone
+(72 minutes on 8 cores, verdict SIGNOFF OPEN with four open rows: mux_stress, wakeup_drift,
+wakeup_supply and wakeup_long), at the corners tt
 (27 C, 1.8 V), ss_cold (-40 C, 1.62 V), ss_hot (125 C, 1.62 V) and ff_hot (125 C, 1.98 V),
 with resistor and capacitor corners as in `signoff/pemwake.limits.toml`. In the decks of the
 whole core the array is its extracted layout (C-only extraction of `layout/pemwake_array.py`),
-and every other block is its schematic with estimated wire loads. "Worst" is the worst corner
-or sample.
+and every other block is its schematic with estimated wire loads. The held-bias rows and the
+timer rows run on their own blocks' schematics. "Worst" is the worst corner or sample.
 
 | Row | Limit | Worst | Where | Best |
 |---|---|---|---|---|
@@ -90,12 +99,17 @@ Rows of the project's own, in the same run:
 | Test mux on-resistance, 0 to 1 V | ≤ 1 kΩ | 475 Ω | ss_hot |
 | Largest voltage across a test mux device, 0 to 255 and back | ≤ 1.98 V | 2.040 V, missed | ff_hot |
 | Pad against out after a 100 µs pause with no clock | ≤ 0.5 LSB | 0.003 LSB | ff_hot |
-| Wake-up after a 10 µs sleep, 20 mismatch samples at tt | ≤ 200 ns | 98.0 ns | tt |
-| The same, 20 mismatch samples at ss_hot | ≤ 200 ns | 113.9 ns | ss_hot |
-| Full scale under mismatch, σ/mean of 20 samples | ≤ 1% | 0.91% | tt |
+| Wake-up after a 10 µs sleep, 20 mismatch samples at tt | ≤ 200 ns | 102.0 ns | tt |
+| The same, 20 mismatch samples at ss_hot | ≤ 200 ns | 118.2 ns | ss_hot |
+| Full scale under mismatch, σ/mean of 20 samples | ≤ 1% | 0.62% | tt |
 | Step on out when the vbp filter bypass is released | ≤ 0.1 LSB | 0.072 LSB | ff_hot |
 | Reference chain settled before the join, after a 1 ms sleep | ≥ 0 ns | 521 ns | ff_hot |
-| Held output after eight short sleeps without a join | ≤ 0.5 LSB | 0.110 LSB | ss_hot |
+| Held output after eight short sleeps without a join | ≤ 0.5 LSB | 0.109 LSB | ss_hot |
+| iref moved by 3% during a sleep, error 200 ns after pd falls (bias alone) | ≤ 0.5 LSB | 7.67 LSB, missed | tt |
+| vdd moved across its range during a sleep, the same (bias alone) | ≤ 0.5 LSB | 8.42 LSB, missed | ss_cold |
+| A 1 s sleep, the same (bias alone) | ≤ 0.5 LSB | 313 LSB, missed | ff_hot |
+| Refresh timer period (timer alone) | 500 to 2000 µs | 1333 µs | ss_cold |
+| Refresh timer current over a period (timer alone) | ≤ 0.4 µA | 0.268 µA | ff_hot |
 | Model DNL yield, 10,000 samples, unit σ from the extracted array | ≥ 99.9% | 100% | tt |
 | Pad at code 255 before the first tck edge, 1.3 µs after tm | ≤ 0.5 LSB | 0.112 LSB | tt |
 
@@ -107,7 +121,13 @@ configuration caught its three planted faults (two circuit faults and one logic 
 
 The mux stress row is open after three recorded attempts (`doc/design_notes.rst`): at ff_hot
 the supply is itself 1.98 V, and the plate inverters of the mux's pump kick their outputs about
-50 mV past a rail. The start-up row with a late pd and the saturation margin have little room
+50 mV past a rail. The three held-bias rows are open after four recorded attempts at a reference
+chain held through sleep and joined at wake-up, each of which left the chain's held gates 70 to
+170 mV off; a scratch deck whose chain never stops shows that the chain, without the 17 pF MOS
+capacitor on vbp, would re-acquire a 3% error to 0.08 to 0.33 LSB in 200 ns. The wake-up budget
+(`doc/wake_budget.rst`) and its review (`doc/design_review.rst`) give the plan and its faults.
+The cell split moved the mismatch draws, so the wakeup_mismatch and full-scale spread figures
+differ from the previous run with the same circuit. The start-up row with a late pd and the saturation margin have little room
 at ss_hot and ss_cold. The bias generator, drivers, switches, load and mux are not drawn yet.
 
 ## Use
