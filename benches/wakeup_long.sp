@@ -19,7 +19,8 @@ xbias vdd vss iref vbp vbc pd pd_n sleep awake iso wide narrow park boost boost_
 xsource s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 m=255 mult=255 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcascode o vbc s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=255 mult=255 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload o vss vss sky130_fd_pr__res_high_po w=2.85 l=11.035
-cout o vss 1p
+* detector input, kit mim capacitor
+xcout o vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * leakage of a few pA is of the size of the default gmin, so the held bias is simulated without it
 .option reltol=1e-4 gmin=1e-15

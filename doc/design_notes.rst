@@ -231,6 +231,11 @@ so every figure below is the stale held value itself:
      - 67.3 LSB
      - 313 LSB
 
+After the CI run of 000e0e2 the 1 pF detector load of these decks, an ideal capacitor until
+then, became the kit's MIM capacitor of the other benches. ``signoff sim`` at the four corners
+then read 7.58 to 7.67 LSB (wakeup_drift), 8.42 and 5.65 LSB (wakeup_supply) and 0.66 to
+313 LSB (wakeup_long), within 0.6% of the figures above.
+
 The ``held_error`` bench steps iref by 0.2% to 10% before each of 14 wakes, and the error at
 200 ns is linear in the held error, about 2.5 LSB per percent at tt and at ss_hot, so the held
 bias serves only about 0.2% of drift, which is some 0.2 K of die temperature.
