@@ -311,7 +311,7 @@ Plots
 
 ``make datasheet`` draws the first five plots with ``scripts/datasheet_plots.py``, four from the
 data of the CI run of commit 000e0e2 and the held-error plot from ``signoff sim`` of its own
-bench, which no row of the run needs, on the commit after it, whose decks load out with the
+bench, which no row of the run needs, on commit 87f08e1, whose decks load out with the
 kit's MIM capacitor in place of an ideal 1 pF. It renders the layout with
 ``layout/render_png.py`` from the GDS that ``layout/pemwake_array.py`` draws.
 
