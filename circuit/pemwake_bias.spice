@@ -14,8 +14,7 @@ xnng ng pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * vbp diode, 58 unit replicas at 130 uA, so 2.24 uA a unit
 xmdiode sdiode vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 m=58 mult=58 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * cascode replicas, so the diode's source sees the V_SD of the array's sources
-* their gates are on a vbc copy of their own: when the chain restarts, vbpd falls by 1.2 V and
-* their overlap charge moved vbc itself 15 mV while the array was already running on it
+* gates on their own vbc copy, so vbpd's 1.2 V fall at restart does not couple into vbc
 xmdiodec vbpd vbcd sdiode vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=58 mult=58 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdsink vbpd ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=5 m=46 mult=46 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * power-down pull-up of vbpd; it also holds every filter switch off with its gate below its source
@@ -25,21 +24,18 @@ xpvbpd vbpd pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 xcvbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=13 m=10 mult=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * vbp filter, its isolation switch and its two-step bypass
-* vbp floats on its 37 pF through every sleep; the switches are nfets whose gate sits at vss while
-* both their terminals are at vbp or above, so they leak only their junctions
-* 5.3 Mohm with about 30 pF puts the pole near 1 kHz, below the band where the reference chain's flicker noise counts
+* vbp floats through every sleep. each switch is an nfet with its gate at vss and both terminals
+* at vbp or above, so it leaks only through its junctions
+* 5.3 Mohm with about 30 pF puts the pole near 1 kHz, below the chain's flicker noise
 xrfilter vbpr vbpf vss sky130_fd_pr__res_high_po w=0.35 l=5700
-* both ends switched, so in sleep the resistor's own capacitance floats apart from vbp and cannot
-* share the 36 mV step that vbp takes when the array turns off
-* the vbpd end closes at wake-up, so the resistor follows the restarting chain and meets vbp at
-* the join at vbpd's voltage. left floating until the join, it leaked away from vbp over the sleep
-* and pulled vbp down 0.31 mV at ff_hot when it was joined
+* both ends switched, so the resistor's own capacitance stays apart from vbp's step at sleep entry
+* the vbpd end closes at wake-up, so the resistor meets vbp at vbpd's voltage at the join
 xniso vbpd awake vbpr vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=2 ad=0.29 as=0.145 pd=2.58 ps=1.58
 xnisov vbpf iso vbp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.24 as=0.12 pd=2.26 ps=1.42
 * two fingers with vbp on the shared middle diffusion
 xnbypw vbpd wide vbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.29 pd=3.16 ps=2.58
 * opens last; its channel charge is about 1 fC
-* W 0.42 um devices leak about 7 pA more at ff_hot than W 1 um ones, so no switch on vbp is narrower
+* no switch on vbp is narrower than 1 um, because narrower ones leak more at ff_hot
 xnbypn vbpd narrow vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.29 as=0.145 pd=2.58 ps=1.58
 * p+ diffusions on vbp whose junction leakage to the vdd well cancels that of the three n+ ones
 * (about 8 pA per um of isolation edge at 125 C, either type)

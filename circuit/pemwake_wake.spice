@@ -90,9 +90,8 @@ xnstale2 stale fresh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.1
 
 * filter switch gates
 * iso = fresh or join; wide = fresh or (join and run3); narrow = fresh or (join and run4)
-* each gate rises through about 300 kohm into 200 fF and falls at once. closing all three at the
-* join in a nanosecond lifted vbp 0.28 mV at ss_cold, 0.52 LSB at out; over the slow rise the vbp
-* diode takes the gate charge as it comes
+* each gate rises through about 300 kohm into 200 fF and falls at once, so the vbp diode takes
+* the switches' gate charge as it comes rather than vbp
 xpison1 iso_nm fresh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpison2 iso_n join iso_nm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnison1 iso_n fresh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
