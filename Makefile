@@ -3,10 +3,12 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pemwake.toml
 BENCHES := transfer step wakeup linearity noise power powerdown startup startup_late \
 	segments headroom loop hold mux_ron mux_stress mux_dwell bias_hold burst_hold model testmode \
-	wakeup_drift wakeup_supply wakeup_long held_error timer
+	wakeup_drift wakeup_supply wakeup_long held_error timer line
 CROSSINGS := ss_cold_low,ss_hot_low,ff_hot_lowv_low,ff_hot_lowv_high,ff_cold_high,sf,fs
 CROSSINGS_FF := ff_hot_lowv_low,ff_hot_lowv_high,ff_cold_high
-JOBS ?= $(shell nproc)
+# a whole-macro deck takes about 1.6 GB, so no more benches run at once than free memory holds
+MEMORY_JOBS := $(shell awk '/^MemAvailable:/ {n = int($$2 / 1600000); print (n > 0 ? n : 1)}' /proc/meminfo)
+JOBS ?= $(shell cores=$$(nproc); echo $$(( cores < $(MEMORY_JOBS) ? cores : $(MEMORY_JOBS) )))
 RUN ?= build/signoff/pemwake/spec
 RUN_NAME ?= last signoff run in $(RUN)
 

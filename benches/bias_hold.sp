@@ -10,8 +10,8 @@ vvss vss 0 0
 
 xbpd pd_src vss vss vdrv vdrv pd sky130_fd_sc_hd__buf_2
 xreference iref vss vdrv bench_iref
-xwake vdd vss pd pd_n sleep awake iso wide narrow park boost boost_n late_n pemwake_wake
-xbias vdd vss iref vbp vbc pd pd_n sleep awake iso wide narrow park boost boost_n late_n pemwake_bias
+xwake vdd vss pd halt halt_n sleep awake iso wide narrow park boost boost_n late_n pemwake_wake
+xbias vdd vss iref vbp vbc halt halt_n sleep awake iso wide narrow park boost boost_n late_n pemwake_bias
 
 * the array's gate load: 255 unit sources and cascodes at full scale into a copy of RL
 xsource s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 m=255 mult=255 ad=0.87 as=0.87 pd=6.58 ps=6.58

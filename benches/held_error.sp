@@ -14,8 +14,8 @@ xdiode iref_source iref_source vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 m=24 mul
 xmirror iref iref_source vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 xbpd pd_src vss vss vdrv vdrv pd sky130_fd_sc_hd__buf_2
-xwake vdd vss pd pd_n sleep awake iso wide narrow park boost boost_n late_n pemwake_wake
-xbias vdd vss iref vbp vbc pd pd_n sleep awake iso wide narrow park boost boost_n late_n pemwake_bias
+xwake vdd vss pd halt halt_n sleep awake iso wide narrow park boost boost_n late_n pemwake_wake
+xbias vdd vss iref vbp vbc halt halt_n sleep awake iso wide narrow park boost boost_n late_n pemwake_bias
 
 * the array's gate load: 255 unit sources and cascodes at full scale into a copy of RL
 xsource s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 m=255 mult=255 ad=0.87 as=0.87 pd=6.58 ps=6.58

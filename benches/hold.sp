@@ -22,8 +22,8 @@ xcodebuf6 code_src vss vss vdd vdd code6 sky130_fd_sc_hd__buf_1
 xcodebuf7 code_src vss vss vdd vdd code7 sky130_fd_sc_hd__buf_1
 
 * register and decoder
-xregister clk vss vss vdd code0 code1 code2 code3 code4 code5 code6 code7 q0 q1 q2 q3 q4 q5 q6 q7 dclk vdd vss pemwake_register
-xdecoder q0 q1 q2 q3 q4 q5 q6 q7 d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_b0 d_b1 d_b2 d_b3 vdd vss pemwake_decoder
+xregister clk vss vss vdd vss code0 code1 code2 code3 code4 code5 code6 code7 q0 q1 q2 q3 q4 q5 q6 q7 dclk vdd vss pemwake_register
+xdecoder q0 q1 q2 q3 q4 q5 q6 q7 vss d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_b0 d_b1 d_b2 d_b3 vdd vss pemwake_decoder
 
 * probe driver, its data from a kit buffer like the decoder's outputs
 * rises tdr after the second clk edge and falls tdf after the third

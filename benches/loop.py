@@ -14,7 +14,7 @@ import sys
 
 CELL = "pemwake_bias"
 WAKE = "pemwake_wake"
-CONTROLS = "pd pd_n sleep awake iso wide narrow park boost boost_n late_n"
+CONTROLS = "halt halt_n sleep awake iso wide narrow park boost boost_n late_n"
 FIXTURE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "fixture.spice")
 
 # loop name: (devices whose gate moves to the probe, node on the driving side)
@@ -34,7 +34,7 @@ vvss vss 0 0
 vref vref 0 {vdd}
 vpd pd 0 0
 xreference iref vss vref bench_iref
-xwake vdd vss {controls} {wake}
+xwake vdd vss pd {controls} {wake}
 xdut vdd vss iref vbp vbc {controls} probe_a probe_b {name}
 xsource s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 m=255 mult=255 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcascode o vbc s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=255 mult=255 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -273,6 +273,43 @@ def bench_wakeup_long(directory):
     return figures
 
 
+def bench_poweron(directory):
+    """Error of each copy against its own final value: 1 us after each supply ramp with pd low,
+    and 200 ns after pd falls in the copy that powered on with pd high."""
+    data = load(directory / "poweron.dat")
+    time = column(data, "time")
+    figures = {}
+    for name, ramp in stimuli.POWERON_RAMPS.items():
+        out = column(data, f"v(o_{name})")
+        final, lsb = full_scale_final(time, out, stimuli.POWERON_FINAL)
+        figures[f"error_{name}_lsb"] = abs(sample(time, out, ramp + stimuli.POWERON_READ) - final) / lsb
+    figures["error_lsb"] = max(figures.values())
+
+    out, pd = column(data, "v(o_pd_high)"), column(data, "v(pd_src)")
+    final, lsb = full_scale_final(time, out, stimuli.POWERON_FINAL)
+    if sample(time, out, stimuli.POWERON_PD_RELEASE - 10e-9) > 0.25 * final:
+        raise MeasureError("poweron: the pd-high copy was already up before pd fell")
+    edge = crossing(time, pd, supply() / 2, True, stimuli.POWERON_PD_RELEASE - 1e-9)
+    figures["wake_error_lsb"] = abs(sample(time, out, edge + stimuli.POWERON_WAKE_READ) - final) / lsb
+    figures["wakeup_ns"] = settle_time(time, out, edge, final, 0.5 * lsb) * 1e9
+    return figures
+
+
+def bench_line(directory):
+    """Full scale at code 255 at the two supplies of a .dc sweep, in LSB of the mean full scale
+    per volt of vdd."""
+    data = load(directory / "line.dat")
+    vdd, out = column(data, "v-sweep"), column(data, "v(o)")
+    if len(vdd) != 2 or not vdd[1] > vdd[0]:
+        raise MeasureError(f"line: expected a sweep of two rising supplies, got {list(vdd)}")
+    if min(out) <= 0:
+        raise MeasureError("line: no full-scale output")
+    lsb = np.mean(out) / CODES
+    slope = (out[1] - out[0]) / lsb / (vdd[1] - vdd[0])
+    return {"full_scale_low_v": out[0], "full_scale_high_v": out[1], "slope_lsb_per_v": slope,
+            "line_lsb_per_v": abs(slope)}
+
+
 def bench_bias_hold(directory):
     """The bias alone after a 1 ms sleep: held-vbp error, vbp droop, and the time each node of the
     restarting reference chain takes to come within HOLD_BAND of its final current, against the
@@ -312,12 +349,25 @@ def bench_power(directory):
 
 
 def bench_powerdown(directory):
+    """Static current of the whole macro asleep, worst of its windows, plus the current that
+    running clocks add to the clocked copy of the logic and drivers; the macro has no refresh."""
     data = load(directory / "powerdown.dat")
     time, current = column(data, "time"), -column(data, "i(vvdd)")
     figures = {}
     for name, window in stimuli.POWERDOWN_WINDOWS.items():
         figures["idd_" + name.replace(" ", "_").replace("-", "_") + "_ua"] = average(time, current, *window) * 1e6
-    figures["idd_ua"] = max(figures.values())
+    figures["idd_static_ua"] = max(figures.values())
+
+    clocked = -column(data, "i(vvclock)")
+    stopped = average(time, clocked, *stimuli.POWERDOWN_CLOCKS_STOPPED)
+    running = average(time, clocked, *stimuli.POWERDOWN_CLOCK_WINDOW)
+    figures["idd_clocked_stopped_ua"] = stopped * 1e6
+    figures["idd_clocked_running_ua"] = running * 1e6
+    figures["idd_clocks_ua"] = (running - stopped) * 1e6
+    start, stop = stimuli.POWERDOWN_CLOCK_WINDOW
+    inside = (time >= start) & (time <= stop)
+    figures["dclk_asleep_max_v"] = float(np.max(column(data, "v(xclocked.dclk)")[inside]))
+    figures["idd_ua"] = figures["idd_static_ua"] + figures["idd_clocks_ua"]
     return figures
 
 

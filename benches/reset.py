@@ -61,9 +61,11 @@ def main():
     run(["yosys", "-q", "-p", f"read_json {NETLIST}; write_verilog -noattr {gates}"],
         work / "netlist.log", 120)
 
-    unknown = simulate(work, "rtl", [RTL])
-    unknown += simulate(work, "gates", [gates] + [models / name for name in CELL_MODELS],
-                        ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"])
+    # the clock gates are kit cells in the RTL as well
+    cells = [models / name for name in CELL_MODELS]
+    defines = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
+    unknown = simulate(work, "rtl", [RTL] + cells, defines)
+    unknown += simulate(work, "gates", [gates] + cells, defines)
     print(f"unknown_outputs = {unknown}")
 
 

@@ -14,6 +14,8 @@ SOURCES = [
     "rtl/pemwake_logic.sv",
 ]
 MODEL = ROOT / "model" / "pemwake_model.py"
+# the clock gates are kit cells, simulated with the kit's functional models
+CELL_MODELS = ["primitives.v", "sky130_fd_sc_hd.v"]
 
 # the unit source sigma the array was sized for, and a fixed draw
 UNIT_SIGMA = 0.017
@@ -85,9 +87,11 @@ def main():
     write_weights(weights)
     read_weights(weights.read_text())
 
+    models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
     binary = work / "sequencer.vvp"
-    run(["iverilog", "-g2012", "-o", str(binary)] + [str(ROOT / name) for name in SOURCES],
-        work / "compile.log", 120)
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(binary)]
+        + [str(ROOT / name) for name in SOURCES] + [str(models / name) for name in CELL_MODELS],
+        work / "compile.log", 300)
     output = run(["vvp", "-n", str(binary), f"+weights={weights}"], work / "sequencer.log", 600)
 
     failures = parse_log(output)
@@ -100,6 +104,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+    except (BenchError, OSError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"sequencer: {error}", file=sys.stderr)
         sys.exit(1)

@@ -166,6 +166,16 @@ STARTUP_CLOCKS = 30
 LATE_RELEASE = 2e-6
 LATE_READ = 3e-6
 
+# power-on of the bias alone: three supply ramps with pd low, each read 1 us after it ends, and a
+# 1 us ramp with pd high until 10 us after it, read 200 ns after pd falls
+POWERON_RAMPS = {"ramp_1us": 1e-6, "ramp_100us": 100e-6, "ramp_10ms": 10e-3}
+POWERON_READ = 1e-6
+POWERON_PD_RAMP = 1e-6
+POWERON_PD_RELEASE = 11e-6
+POWERON_WAKE_READ = 200e-9
+POWERON_STOP = 12.5e-3
+POWERON_FINAL = (12.48e-3, 12.5e-3)
+
 # test mode: tck at 2 MHz, the pad read 0.5 ns before each falling edge of tck
 TESTMODE_PERIOD = 500e-9
 TESTMODE_RESET = (10e-9, 30e-9)
@@ -185,6 +195,13 @@ POWERDOWN_WINDOWS = {
     "wake cut at 30 ns": (3.5e-6, 3.8e-6),
     "settled sleep": (5.7e-6, 6.0e-6),
 }
+# clk at 40 MHz and tck at 2 MHz into the clocked copy of the logic and drivers, which stays in
+# power-down; its current is averaged over whole periods of both
+POWERDOWN_CLK_PERIOD = 25e-9
+POWERDOWN_TCK_PERIOD = 500e-9
+POWERDOWN_CLOCKS_START = 4.8e-6
+POWERDOWN_CLOCKS_STOPPED = (4.3e-6, 4.8e-6)
+POWERDOWN_CLOCK_WINDOW = (5.0e-6, 6.0e-6)
 
 
 def transfer():
@@ -345,6 +362,17 @@ def startup():
     return schedule
 
 
+def poweron():
+    schedule = Schedule("poweron", stop=POWERON_STOP)
+    schedule.set("pd", 0.0, 1)
+    schedule.set("pd", POWERON_PD_RELEASE, 0)
+    ramps = dict(POWERON_RAMPS, pd_high=POWERON_PD_RAMP)
+    for name, ramp in ramps.items():
+        schedule.analog.append(f"vvdd_{name} vdd_{name} 0 pwl(0 0 {ramp * 1e6:.4f}u {{vdd}} "
+                               f"{POWERON_STOP * 1e6:.4f}u {{vdd}})")
+    return schedule
+
+
 def startup_late():
     schedule = startup()
     schedule.name = "startup_late"
@@ -362,6 +390,11 @@ def powerdown():
     schedule.set("pd", 4.0e-6, 0)
     schedule.clock(4.1e-6, 50e-9, 4)
     schedule.set("pd", 4.6e-6, 1)
+    for name, period in (("clkrun", POWERDOWN_CLK_PERIOD), ("tckrun", POWERDOWN_TCK_PERIOD)):
+        high = period / 2 - EDGE
+        schedule.analog.append(
+            f"v{name} {name}_src 0 pulse(0 {{vdd}} {POWERDOWN_CLOCKS_START * 1e9:.3f}n "
+            f"{EDGE * 1e9:.3f}n {EDGE * 1e9:.3f}n {high * 1e9:.3f}n {period * 1e9:.3f}n)")
     return schedule
 
 
@@ -414,7 +447,7 @@ SCHEDULES = {"transfer": transfer, "linearity": linearity, "step": step, "wakeup
              "wakeup_mismatch": wakeup_mismatch, "power": power,
              "startup": startup, "startup_late": startup_late, "powerdown": powerdown, "bias_hold": bias_hold, "burst_hold": burst_hold,
              "wakeup_drift": wakeup_drift, "held_error": held_error, "wakeup_supply": wakeup_supply, "wakeup_long": wakeup_long,
-             "testmode": testmode}
+             "testmode": testmode, "poweron": poweron}
 
 
 def main():

@@ -1,15 +1,15 @@
-.subckt pemwake_bias vdd vss iref vbp vbc pd pd_n sleep awake iso wide narrow park boost boost_n late_n
+.subckt pemwake_bias vdd vss iref vbp vbc halt halt_n sleep awake iso wide narrow park boost boost_n late_n
 
 * reference input, 10 uA at gm/ID 10 (V_SG 1.32 V at ss_cold leaves the iref pin near 0.3 V)
 xmref nref nref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4.5 m=9 mult=9 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsiref nref pd_n iref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpnref nref pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xsiref nref halt_n iref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpnref nref halt_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * sink gate line, 20 uA from twice the reference finger count
 xmmir ng nref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4.5 m=18 mult=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 3.6 uA a square keeps V_DSAT of the vbpd sink at 0.13 V at ss_cold
 xmsink ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=5 m=7 mult=7 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnng ng pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnng ng halt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vbp diode, 58 unit replicas at 130 uA, so 2.24 uA a unit
 xmdiode sdiode vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 m=58 mult=58 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -17,8 +17,8 @@ xmdiode sdiode vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2.6 m=58 mult=58 ad=0.
 * gates on their own vbc copy, so vbpd's 1.2 V fall at restart does not couple into vbc
 xmdiodec vbpd vbcd sdiode vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=58 mult=58 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdsink vbpd ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=5 m=46 mult=46 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* power-down pull-up of vbpd; it also holds every filter switch off with its gate below its source
-xpvbpd vbpd pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pull-up of vbpd while halted; it also holds every filter switch off with its gate below its source
+xpvbpd vbpd halt_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vbp noise capacitance, 22 pF of pfet gate, inverted at every corner (V_SG above 1 V)
 xcvbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=13 m=10 mult=10 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -10,11 +10,11 @@
 .subckt pemwake_core vdd vss iref pd tm dclk q0 q1 q2 q3 q4 q5 q6 q7 out pad
 
 * thermometer decoder, kit cells
-xdecoder q0 q1 q2 q3 q4 q5 q6 q7 d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_b0 d_b1 d_b2 d_b3 vdd vss pemwake_decoder
+xdecoder q0 q1 q2 q3 q4 q5 q6 q7 pd d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_b0 d_b1 d_b2 d_b3 vdd vss pemwake_decoder
 
 * wake controller, bias and unit array
-xwake vdd vss pd pd_n sleep awake iso wide narrow park boost boost_n late_n pemwake_wake
-xbias vdd vss iref vbp vbc pd pd_n sleep awake iso wide narrow park boost boost_n late_n pemwake_bias
+xwake vdd vss pd halt halt_n sleep awake iso wide narrow park boost boost_n late_n pemwake_wake
+xbias vdd vss iref vbp vbc halt halt_n sleep awake iso wide narrow park boost boost_n late_n pemwake_bias
 xarray vdd vbp vbc s_t0 s_t1 s_t2 s_t3 s_t4 s_t5 s_t6 s_t7 s_t8 s_t9 s_t10 s_t11 s_t12 s_t13 s_t14 s_b3 s_b2 s_b1 s_b0 pemwake_array
 
 * segment drivers

@@ -339,6 +339,86 @@ Solver stalls at ss in the narrow bin
    nfets 0.42 µm wide and 8 to 20 µm long have a negative pclm in the kit model at ss, and the
    runs stopped with a timestep too small. Every long device of the timer is 0.6 µm wide.
 
+Power-on and clocks
+-------------------
+
+Clocks in power-down
+   clk toggling at 40 MHz while pd was high clocked the register and opened and closed the 19
+   driver latches at every edge, 25.9 µA at ff_hot (design review, R4.11). Each clock now passes
+   a kit clock gate (sky130_fd_sc_hd__dlclkp_1) enabled by pd low, ahead of the clock mux, so
+   neither the register nor dclk moves while pd is high, and a code clocked then is dropped.
+   The gate samples pd while its clock is low, so a pulse that has started finishes. The flow
+   treats pd as asynchronous (a false path from the pd port). The powerdown bench adds a
+   clocked copy of the logic, the dclk wire and the 19 drivers with their switch gates on a
+   supply of its own, held in power-down while clk runs at 40 MHz and tck at 2 MHz, and the row
+   is the worst static window of the whole macro plus the copy's current with the clocks
+   running less its current with them stopped. The macro has no refresh, so there is no third
+   part. POWERDOWN_FIGURES
+
+First wake after power-on with pd high
+   With pd held high through power-on, the bypass tied vbp to vbpd, which the power-down pull-up
+   held at vdd, and the first wake was −255 LSB at 200 ns (R4.5). The wake controller now runs
+   the bias once after power-on whatever pd is: the chain is halted by halt = pd and not fresh,
+   so it keeps running until the fresh latch clears at the end of the power-on sequence, and
+   only then does the bias enter its first sleep with vbp loaded by the normal sequence. The
+   array conducts during that load (vbc landed, R4.7), so the decoder steers every segment to
+   dump while pd is high, and out stays at zero. The driver latches are open in power-down,
+   because the clock gate holds dclk low, so the steering needs no change in the drivers. On the
+   bias alone (poweron bench, signoff sim at the four corners, schematic) the error 200 ns after
+   pd falls, 10 µs after a 1 µs ramp, is 0.26 LSB at tt, 0.27 at ss_cold, 0.09 at ss_hot and
+   0.20 at ff_hot, and the output is within 0.5 LSB after 79, 62, 106 and 76 ns. iref has to be
+   present during the load. WHOLE_MACRO_POWERON
+
+Slow supply ramps (open)
+   A supply ramp of 100 µs leaves out at zero well after the ramp (poweron bench, bias alone,
+   255 LSB at tt 1 µs after the ramp, 247 to 255 LSB at the four corners). The RC supply-ready
+   node follows a slow ramp, so notready is never asserted, the fresh latch comes up in either
+   state, and the power-on sequence runs while vdd is still well below 1 V. The bypass opens before the chain can carry
+   current, vbp is left about 0.5 V below vdd, xmvrep is off, and the bias holds no current
+   until the 5.3 MΩ filter pulls vbp down over several hundred microseconds. A 10 ms ramp leaves 0.85 LSB at
+   ss_cold (0.22 to 0.33 LSB at the other corners) from the filter's lag behind the chain.
+   Three level detectors were tried on a scratch deck (supply ramped 0 to 1.98 V over 2 ms and
+   back, the four corners, not committed):
+
+   1. A pfet and an nfet diode in series, 40 µm long each, mirrored into a node pulled up by a
+      long pfet with its gate at vss and a second one that adds hysteresis. The rising trip
+      was 1.51 V at tt, 1.72 V at ss_cold, 1.21 V at ss_hot and 1.14 V at ff_hot, at 0.5 to
+      0.6 µA. A stack of one pfet and two nfet diodes never tripped below 1.98 V at tt.
+   2. A pull-up of four 20 µm channels in series and a 20 µm nfet diode: 1.43, 1.66, 1.12 and
+      1.03 V at 0.27 to 0.37 µA. Shorter nfet diodes (4 to 10 µm) brought ss_cold to 1.58 to
+      1.61 V but took the hot corners' trip below 0.3 V, where the logic does not work.
+   3. A pfet diode fed by long nfets with their gates at vdd, mirrored against a long nfet
+      pull-down: 1.48, 1.66, 1.19 and 1.23 V at 1.1 to 1.9 µA. With the hysteresis device in
+      the pull-down, the detector came up ready and stayed so.
+
+   Every one trips above 1.62 V at ss_cold. Two device thresholds move by about 0.6 V between
+   ss at −40 °C and ff at 125 °C, so a detector referred to thresholds alone cannot trip inside
+   the supply range at every corner and still leave the chain enough supply at the hot corners.
+   A reference that follows the chain's own need would do it, for example a finger of the nref
+   mirror into a resistor, which reads iref itself and could hold the join until the chain
+   carries its current, but such a detector still needs a latch that powers up in a known
+   state. Nothing was built, and the poweron_ramp row stays open.
+
+Supply sensitivity (open)
+   The line bench sweeps vdd from 1.62 to 1.98 V on the bias awake with a lumped 255-unit load.
+   The full scale moves 21.2 LSB/V at tt, 27.1 at ss_cold and 16.7 at ff_hot (signoff sim).
+   With an ideal 10 µA source in place of the bench's reference sink the figure at tt is
+   12.2 LSB/V, so about 9 LSB/V comes from the sink's own output conductance: the iref pin sits
+   one V_SG below vdd and moves with it, 0.42 to 0.78 V at tt. Of the rest, device currents
+   from the same .dc sweep give 1.50% over the 0.36 V for the vbp diode's sink mirror
+   (xmdsink against xmsink), whose drain vbpd follows vdd while the diode's does not, 0.18% for
+   the reference mirror and 0.05% for the array against the vbp diode. Cascoding xmdsink does
+   not fit: vbpd is 0.25 to 0.38 V at 1.62 V, and the headroom row already reads 50.2 mV of
+   margin at ss_cold. Holding the iref pin at a fixed voltage would need an nfet cascode under
+   nref, and at ss_cold the pin is 0.3 V at 1.62 V. A loop that holds the sink diode's drain at
+   vbpd, and a stated output resistance for the chip's reference sink, are the two repairs
+   left. None was built, and the line row stays open.
+
+Bench jobs and memory
+   ``make typical`` and ``make crossings`` start as many runs as there are cores, and a
+   whole-macro deck takes about 1.6 GB. JOBS now defaults to the smaller of the core count and
+   the available memory over 1.6 GB, read from /proc/meminfo when make starts.
+
 Noise
 -----
 

@@ -21,6 +21,7 @@ set outputs [get_ports {q[*] t[*] b[*]}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {clk tck}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports pd]
 set_load 0.010 $outputs
 # dclk has no output delay: its race against t and b at the driver latches is checked on transistors
 set_load 0.150 [get_ports dclk]
@@ -35,5 +36,9 @@ set_output_delay -clock clk -clock_fall -max 1.0 $outputs
 set_output_delay -clock clk -min 0 $outputs -add_delay
 set_output_delay -clock tck -clock_fall -max 1.0 $outputs -add_delay
 set_output_delay -clock tck -min 0 $outputs -add_delay
+
+# pd comes from the power controller with no clock of ours; each clock gate's latch takes it
+# only while that clock is low, and the datasheet states the window around a rising edge
+set_false_path -from [get_ports pd]
 
 set_max_transition 1.5 [current_design]

@@ -655,3 +655,87 @@ def test_wakeup_long_drift_and_missing_column(tmp_path, monkeypatch):
     write(tmp_path / "wakeup_long.dat", ["time", "v(o)", "v(pd)"], zip(time, out, logic(time, asleep, wake)))
     with pytest.raises(measure.MeasureError):
         measure.bench_wakeup_long(tmp_path)
+
+
+# power-down current with clocks running
+
+def powerdown_record(path, static, stopped, running, columns=None):
+    time = np.linspace(0, stimuli.POWERDOWN_STOP, 6001)
+    vdd = np.full_like(time, -static[0])
+    for (start, stop), value in zip(stimuli.POWERDOWN_WINDOWS.values(), static):
+        vdd[(time >= start) & (time <= stop)] = -value
+    clocked = np.where(time < stimuli.POWERDOWN_CLOCKS_START, -stopped, -running)
+    names = ["time", "i(vvdd)", "i(vvclock)", "v(out)", "v(pd)", "v(xclocked.dclk)"]
+    values = [time, vdd, clocked, np.zeros_like(time), np.ones_like(time), np.full_like(time, 0.01)]
+    keep = [index for index, name in enumerate(names) if columns is None or name in columns]
+    write(path / "powerdown.dat", [names[index] for index in keep], zip(*[values[index] for index in keep]))
+
+
+@pytest.mark.parametrize("static", [(1e-6, 2e-6, 3e-6), (3e-6, 2e-6, 1e-6)])
+def test_powerdown_adds_the_clock_current_to_the_worst_static_window(tmp_path, static):
+    powerdown_record(tmp_path, static, 0.5e-6, 0.8e-6)
+    figures = measure.bench_powerdown(tmp_path)
+    assert figures["idd_static_ua"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["idd_clocks_ua"] == pytest.approx(0.3, rel=1e-2)
+    assert figures["idd_ua"] == pytest.approx(3.3, rel=1e-3)
+    assert figures["dclk_asleep_max_v"] == pytest.approx(0.01)
+
+
+def test_powerdown_fails_without_the_clocked_copy(tmp_path):
+    powerdown_record(tmp_path, (1e-6, 1e-6, 1e-6), 0.5e-6, 0.8e-6,
+                     columns=["time", "i(vvdd)", "v(out)", "v(pd)", "v(xclocked.dclk)"])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_powerdown(tmp_path)
+
+
+# full scale against supply
+
+@pytest.mark.parametrize("low, high, slope", [(0.80, 0.81, 8.80), (0.81, 0.80, -8.80)])
+def test_line_known_answer_keeps_the_sign(tmp_path, low, high, slope):
+    write(tmp_path / "line.dat", ["v-sweep", "v(o)"], [(1.62, low), (1.98, high)])
+    figures = measure.bench_line(tmp_path)
+    lsb = (low + high) / 2 / 255
+    assert figures["slope_lsb_per_v"] == pytest.approx((high - low) / lsb / 0.36, rel=1e-9)
+    assert figures["slope_lsb_per_v"] == pytest.approx(slope, rel=1e-2)
+    assert figures["line_lsb_per_v"] == pytest.approx(abs(slope), rel=1e-2)
+
+
+@pytest.mark.parametrize("rows", [[(1.62, 0.8)], [(1.62, 0.8), (1.8, 0.8), (1.98, 0.8)],
+                                  [(1.98, 0.8), (1.62, 0.81)], [(1.62, 0.0), (1.98, 0.0)]])
+def test_line_rejects_a_short_long_reversed_or_empty_sweep(tmp_path, rows):
+    write(tmp_path / "line.dat", ["v-sweep", "v(o)"], rows)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_line(tmp_path)
+
+
+# power-on of the bias alone
+
+def poweron_record(path, offsets, wake_offset, early=False):
+    time = np.unique(np.concatenate((np.linspace(0, 2e-3, 200001), np.linspace(2e-3, stimuli.POWERON_STOP, 10501))))
+    lsb = 0.8 / 255
+    columns = {}
+    for (name, ramp), offset in zip(stimuli.POWERON_RAMPS.items(), offsets):
+        columns[f"v(o_{name})"] = np.where(time < ramp + 2e-6, 0.8 + offset * lsb, 0.8)
+    release = stimuli.POWERON_PD_RELEASE
+    woken = np.where(time < release + 300e-9, 0.8 + wake_offset * lsb, 0.8)
+    columns["v(o_pd_high)"] = np.where((time < release) & (not early), 0.0, woken)
+    columns["v(pd_src)"] = np.where(time < release, 1.8, 0.0)
+    write(path / "poweron.dat", ["time"] + list(columns), zip(time, *columns.values()))
+
+
+@pytest.mark.parametrize("offsets", [(0.2, -3.0, 1.0), (3.0, 0.2, -1.0)])
+def test_poweron_takes_the_worst_ramp_in_either_order(tmp_path, monkeypatch, offsets):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    poweron_record(tmp_path, offsets, -2.0)
+    figures = measure.bench_poweron(tmp_path)
+    assert figures["error_lsb"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["error_ramp_10ms_lsb"] == pytest.approx(abs(offsets[2]), rel=1e-3)
+    assert figures["wake_error_lsb"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["wakeup_ns"] == pytest.approx(300, abs=10)
+
+
+def test_poweron_rejects_an_output_up_before_pd_falls(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    poweron_record(tmp_path, (0.1, 0.1, 0.1), 1.0, early=True)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_poweron(tmp_path)

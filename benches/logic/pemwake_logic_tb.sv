@@ -10,6 +10,7 @@ module pemwake_logic_tb;
     logic        tm = 1'b0;
     logic        tck = 1'b0;
     logic        rst_n = 1'b1;
+    logic        pd = 1'b0;
     logic [7:0]  code = 8'hA5;
     logic [7:0]  q;
     logic        dclk;
@@ -26,6 +27,7 @@ module pemwake_logic_tb;
         .tm    (tm),
         .tck   (tck),
         .rst_n (rst_n),
+        .pd    (pd),
         .code  (code),
         .q     (q),
         .dclk  (dclk),
@@ -86,6 +88,18 @@ module pemwake_logic_tb;
         code = ~value;
         #11.5 clk = 1'b0;
         #1.0 check_out(value, step);
+        #7.5;
+    endtask
+
+    // a whole clk cycle in power-down: the gate holds the edge back, so q keeps its code, and
+    // every segment is steered to dump
+    task automatic clk_cycle_asleep(input logic [7:0] value, input logic [7:0] held, input string step);
+        code = value;
+        #4.0 clk = 1'b1;
+        #1.0 check_q(held, step);
+        check_out(8'd0, step);
+        #11.5 clk = 1'b0;
+        #1.0 check_out(8'd0, step);
         #7.5;
     endtask
 
@@ -208,6 +222,73 @@ module pemwake_logic_tb;
         tck_cycle(expected, "tck count without reset");
         expected = expected + 8'd1;
         tck_cycle(expected, "tck count without reset");
+        set_mode(1'b0);
+
+        // power-down: codes clocked while pd is high are dropped, q keeps its code and out
+        // returns to it when pd falls
+        clk_cycle(8'd99, "clk before power-down");
+        pd = 1'b1;
+        #1.0 check_out(8'd0, "pd raised");
+        #4.0;
+        for (int n = 0; n < 4; n++)
+            clk_cycle_asleep(8'($urandom(seed)), 8'd99, "clk in power-down");
+        pd = 1'b0;
+        #1.0 check_q(8'd99, "pd lowered");
+        check_out(8'd99, "pd lowered");
+        #4.0;
+        clk_cycle(8'd200, "clk after power-down");
+
+        // pd rising in the high phase lets that pulse finish, so its code is registered, and
+        // out goes to zero when the latches open again
+        code = 8'd31;
+        #4.0 clk = 1'b1;
+        #1.0 check_q(8'd31, "pd rising with clk high");
+        #3.0 pd = 1'b1;
+        #1.0 check_out(8'd200, "pd rising with clk high");
+        #7.5 clk = 1'b0;
+        #1.0 check_out(8'd0, "pd rising with clk high");
+        #7.5;
+        clk_cycle_asleep(8'd32, 8'd31, "clk after pd rose with clk high");
+
+        // pd falling in the high phase passes no partial pulse; out returns to q at once and the
+        // next whole pulse loads
+        code = 8'd64;
+        #4.0 clk = 1'b1;
+        #3.0 pd = 1'b0;
+        #1.0 check_q(8'd31, "pd falling with clk high");
+        check_out(8'd31, "pd falling with clk high");
+        #7.5 clk = 1'b0;
+        #1.0 check_out(8'd31, "pd falling with clk high");
+        #7.5;
+        clk_cycle(8'd64, "clk after pd fell with clk high");
+
+        // reset clears q in power-down as well
+        pd = 1'b1;
+        #5.0 rst_n = 1'b0;
+        #1.0 check_q(8'd0, "reset in power-down");
+        check_out(8'd0, "reset in power-down");
+        #20.0 rst_n = 1'b1;
+        #5.0 pd = 1'b0;
+        #5.0;
+
+        // tck in power-down: no start code and no count
+        code = START;
+        set_mode(1'b1);
+        pd = 1'b1;
+        #5.0;
+        for (int n = 0; n < 3; n++) begin
+            #10.0 tck = 1'b1;
+            #1.0 check_q(8'd0, "tck in power-down");
+            #249.0 tck = 1'b0;
+            #1.0 check_out(8'd0, "tck in power-down");
+            #239.0;
+        end
+        pd = 1'b0;
+        #5.0;
+        expected = START;
+        tck_cycle(expected, "tck start code after power-down");
+        expected = expected + 8'd1;
+        tck_cycle(expected, "tck count after power-down");
         set_mode(1'b0);
 
         // reset in the middle of functional updates, clk low
