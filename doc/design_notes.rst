@@ -391,7 +391,15 @@ Slow supply ramps (open)
       pull-down: 1.48, 1.66, 1.19 and 1.23 V at 1.1 to 1.9 µA. With the hysteresis device in
       the pull-down, the detector came up ready and stayed so.
 
-   Every one trips above 1.62 V at ss_cold. Two device thresholds move by about 0.6 V between
+   A fourth attempt left the RC detector in place and held the join timer until the chain
+   carried iref: one nref finger into 0.7 MΩ of res_high_po, about 0.8 V at 1.1 µA, sensed by
+   an inverter, in a scratch copy of the bias and wake controller. The 100 µs ramp still read
+   255 LSB at tt (poweron bench): nref carries iref from about 1.1 V, but the vbc branch, where
+   the bias locks, comes up later. At every wake-up the sense also fired on the dip that nref
+   takes when the pin is joined, and the join moved from 1516 to 1629 ns at tt (bias_hold). It
+   was not kept.
+
+   Every one of the three level detectors trips above 1.62 V at ss_cold. Two device thresholds move by about 0.6 V between
    ss at −40 °C and ff at 125 °C, so a detector referred to thresholds alone cannot trip inside
    the supply range at every corner and still leave the chain enough supply at the hot corners.
    A reference that follows the chain's own need would do it, for example a finger of the nref
