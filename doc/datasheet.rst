@@ -76,7 +76,8 @@ Ports
    * - pd
      - in
      - CMOS
-     - 1 powers the macro down; wake-up starts on the falling edge
+     - 1 powers the macro down and stops clk and tck at the macro's clock gates; wake-up starts
+       on the falling edge
    * - clk
      - in
      - CMOS, up to 40 MHz
@@ -125,7 +126,11 @@ Operating conditions
      -
    * - Reference current iref
      - 10 µA
-     - sunk from the pin, compliance down to about 0.3 V
+     - sunk from the pin, compliance down to about 0.3 V; present while pd is low and through
+       the power-on load, and may be absent while pd is high after it
+   * - Supply ramp at power-on
+     - 1 µs
+     - slower ramps are not yet served (see Power-on)
    * - Load on out
      - 1 pF
      - the detector's input
@@ -238,6 +243,17 @@ pd
    leave the output at most 0.110 LSB off (burst_hold bench, ss_hot, schematic of the bias
    generator).
 
+pd and the clocks
+   Each of clk and tck passes a kit clock gate (sky130_fd_sc_hd__dlclkp_1) that is open while
+   pd is low. The gate takes pd while its clock is low, so a clock pulse that has begun when pd
+   rises is completed, and a pulse that is high when pd falls is held back. A code clocked while
+   pd is high is dropped, and the register keeps the code of the last edge before pd rose. While
+   pd is high every segment is steered to dump, and out returns to the registered code when pd
+   falls, with no clock edge needed. pd is asynchronous to both clocks. A pd edge that comes
+   within the gate's setup time of a rising clock edge may pass or hold back that edge, so pd
+   should change while the clock is low or stopped where the edge matters. Clocks may run while
+   pd is high, at a cost given in the table (powerdown row).
+
 rst_n
    rst_n is asynchronous. While it is low the register holds code 0, and the output follows
    on the next falling edge of dclk, or at once while dclk is low. rst_n must rise while clk
@@ -269,8 +285,33 @@ Wake-up sequence
    apart. The release leaves a step of 0.060 to 0.072 LSB on out (wakeup bench, schematic with
    the extracted array).
 
-At power-on a supply-ready detector holds the bypass closed until the supply has settled, so vbp
-is charged from the reference chain and not held at a wrong value.
+Power-on
+--------
+
+At power-on an RC supply-ready detector holds the filter bypass closed until the supply has
+settled. The bias then runs through one wake-up sequence whatever pd is, with vbc landed, so vbp
+is loaded with the array conducting, and every segment is steered to dump while pd is high, so
+out stays at zero. If pd is high, the bias enters its first sleep when the sequence ends, about
+1.8 µs after the supply is ready, and the first wake-up is an ordinary one: 10 µs after a 1 µs
+ramp with pd held high, out is within 0.5 LSB of its final value 62 to 106 ns after pd falls,
+0.09 to 0.27 LSB at 200 ns (poweron bench, bias and wake controller schematics with a lumped
+255-unit load, ``signoff sim`` at the four corners on commit dfdbcb6). iref must be present
+during the load.
+
+Only the 1 µs ramp is served. The RC detector never fires on a slow ramp, so after a 100 µs ramp
+the bias holds no current and out stays near zero for several hundred microseconds (247 to
+255 LSB 1 µs after the ramp at the four corners, poweron bench), and a 10 ms ramp leaves up to
+0.85 LSB (ss_cold). The level-based detector that slow ramps need is not built.
+
+Supply sensitivity
+------------------
+
+The full scale at code 255 moves with vdd by 21.2 LSB/V at tt, 27.1 LSB/V at ss_cold and
+16.7 LSB/V at ff_hot, about 8 LSB across the supply range (line bench, bias and wake controller
+schematics with a lumped 255-unit load, ``signoff sim`` on commit dfdbcb6). About 9 LSB/V of the
+figure at tt is the output conductance of the bench's reference sink, because the iref pin sits
+one V_SG below vdd and moves with it. A sink with a higher output resistance lowers the figure
+by that share. The project's limit of 2 LSB/V is not met.
 
 Test-mode sequence
 ------------------
