@@ -189,19 +189,20 @@ TESTMODE_CODES = 5
 # second reset inside the low phase of tck that ends the first span
 TESTMODE_SECOND_RESET = (30e-9, 130e-9)
 
-POWERDOWN_STOP = 6e-6
+# the first window opens after the power-on load, which runs about 2 us with pd high
+POWERDOWN_STOP = 8.5e-6
 POWERDOWN_WINDOWS = {
-    "power-on asleep": (2.0e-6, 2.3e-6),
-    "wake cut at 30 ns": (3.5e-6, 3.8e-6),
-    "settled sleep": (5.7e-6, 6.0e-6),
+    "power-on asleep": (4.5e-6, 4.8e-6),
+    "wake cut at 30 ns": (6.0e-6, 6.3e-6),
+    "settled sleep": (8.2e-6, 8.5e-6),
 }
 # clk at 40 MHz and tck at 2 MHz into the clocked copy of the logic and drivers, which stays in
 # power-down; its current is averaged over whole periods of both
 POWERDOWN_CLK_PERIOD = 25e-9
 POWERDOWN_TCK_PERIOD = 500e-9
-POWERDOWN_CLOCKS_START = 4.8e-6
-POWERDOWN_CLOCKS_STOPPED = (4.3e-6, 4.8e-6)
-POWERDOWN_CLOCK_WINDOW = (5.0e-6, 6.0e-6)
+POWERDOWN_CLOCKS_START = 7.3e-6
+POWERDOWN_CLOCKS_STOPPED = (6.8e-6, 7.3e-6)
+POWERDOWN_CLOCK_WINDOW = (7.5e-6, 8.5e-6)
 
 
 def transfer():
@@ -385,11 +386,11 @@ def powerdown():
     schedule = Schedule("powerdown", stop=POWERDOWN_STOP)
     schedule.set_code(0.0, 255)
     schedule.set("pd", 0.0, 1)
-    schedule.set("pd", 2.5e-6, 0)
-    schedule.set("pd", 2.53e-6, 1)
-    schedule.set("pd", 4.0e-6, 0)
-    schedule.clock(4.1e-6, 50e-9, 4)
-    schedule.set("pd", 4.6e-6, 1)
+    schedule.set("pd", 5.0e-6, 0)
+    schedule.set("pd", 5.03e-6, 1)
+    schedule.set("pd", 6.5e-6, 0)
+    schedule.clock(6.6e-6, 50e-9, 4)
+    schedule.set("pd", 7.1e-6, 1)
     for name, period in (("clkrun", POWERDOWN_CLK_PERIOD), ("tckrun", POWERDOWN_TCK_PERIOD)):
         high = period / 2 - EDGE
         schedule.analog.append(
