@@ -188,8 +188,13 @@ Burst bench stopped on a timestep too small
 
 Little room in the late start-up at ss_hot
    The CI run of e43a934 read 0.49 LSB at ss_hot for start-up with a late pd (limit 0.5), and
-   0.078 LSB at ss_cold; the saturation margin is 50.2 mV at ss_cold (limit 50 mV). Neither
-   was investigated further in this stage.
+   0.078 LSB at ss_cold; the saturation margin is 50.2 mV at ss_cold (limit 50 mV). The late
+   start-up was set by the held vbp, which sat at vdd until the late wake-up. With the power-on
+   load (First wake after power-on with pd high, below) the bias is loaded before pd falls, and
+   the row reads 0.108 LSB at ss_hot and 0.130 LSB at ss_cold. The saturation margin is set by
+   the array's cascode at code 255 at ss_cold, where RL at its high corner puts out at 0.854 V:
+   50.2 mV, against 147 mV for the source and 59 mV for the bias sinks (headroom bench, CI run
+   of 907a8df). No change of this stage touches it.
 
 Held-vbp limit
    The droop of 0.025 mV a millisecond at ff_hot is 0.05 LSB at full scale, so the held value
@@ -353,7 +358,11 @@ Clocks in power-down
    supply of its own, held in power-down while clk runs at 40 MHz and tck at 2 MHz, and the row
    is the worst static window of the whole macro plus the copy's current with the clocks
    running less its current with them stopped. The macro has no refresh, so there is no third
-   part. POWERDOWN_FIGURES
+   part. At ff_hot the static current is 2.28 µA in its worst window and the running clocks
+   add 0.31 µA, 2.59 µA in all against 5 µA, and the copy's dclk stays at zero (powerdown
+   bench, ``signoff sim`` on commit 8823e88). The windows open after the power-on load (next
+   note), which draws about 0.78 mA for about 2 µs after the supply is ready, pd high or not
+   (powerdown bench at tt).
 
 First wake after power-on with pd high
    With pd held high through power-on, the bypass tied vbp to vbpd, which the power-down pull-up
@@ -367,7 +376,12 @@ First wake after power-on with pd high
    bias alone (poweron bench, signoff sim at the four corners, schematic) the error 200 ns after
    pd falls, 10 µs after a 1 µs ramp, is 0.26 LSB at tt, 0.27 at ss_cold, 0.09 at ss_hot and
    0.20 at ff_hot, and the output is within 0.5 LSB after 79, 62, 106 and 76 ns. iref has to be
-   present during the load. WHOLE_MACRO_POWERON
+   present during the load. On the whole macro, pd high through the 1 µs ramp and released at
+   2 µs, the error 1 µs later is 0.112 LSB at tt, 0.130 at ss_cold, 0.108 at ss_hot and 0.067
+   at ff_hot (startup_late bench, ``signoff sim``, schematic with the extracted array, commits
+   9ef091f and 8823e88), against 0.49 LSB at ss_hot before. The wake-up at ss_hot went from
+   106.9 to 111.5 ns (wakeup bench). The only change on that path is that the switches now
+   move from dump to out at wake-up, while vbc lands.
 
 Slow supply ramps (open)
    A supply ramp of 100 µs leaves out at zero well after the ramp (poweron bench, bias alone,

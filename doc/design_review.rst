@@ -255,7 +255,9 @@ the wake-up that does not trust the held bias was then worked (``doc/wake_budget
 by one more reviewer with only the specification, the architecture and that budget (B1 to B12
 below). Rows whose fix is *not built yet* are listed in ``signoff/pending``. The figures in the
 last column come from ``signoff sim`` on commit 4eba37d's circuit with the wake controller split
-into its own cell, bias with a lumped 255-unit load, at the four corners.
+into its own cell, bias with a lumped 255-unit load, at the four corners, except R4.4 to R4.6,
+R4.10 and R4.11, whose figures come from ``signoff sim`` on commits 9ef091f and 8823e88 with the
+clock gates and the power-on load.
 
 .. list-table::
    :header-rows: 1
@@ -293,20 +295,30 @@ into its own cell, bias with a lumped 255-unit load, at the four corners.
      - high
      - A 100 µs supply ramp with pd low leaves out at 0 V for more than 100 µs, because the RC
        supply-ready detector never fires and the chain locks into a zero-current state.
-     - Not built yet (power-on work that follows the wake-up).
-     - ``startup`` bench with 1 µs, 100 µs and 10 ms ramps, not built yet.
+     - Not built. Three level detectors on device thresholds tripped at 1.03 to 1.66 V,
+       above the supply range at ss_cold, and a join held until the chain carries iref left
+       the lock in place (design notes).
+     - ``poweron`` bench, bias alone, ramps of 1 µs, 100 µs and 10 ms with pd low: 247 to
+       255 LSB after 100 µs at the four corners, ``poweron_ramp`` row pending. The locked
+       ``startup`` row still runs the 1 µs ramp alone.
    * - R4.5
      - high
      - Power-on with pd held high ties vbp to vbpd, which the power-down pull-up holds at vdd:
        −255 LSB 200 ns after pd first falls.
-     - Not built yet. A power-on load with the array conducting into dump, whatever pd is.
-     - First wake after a ramp with pd high, in the wakeup bench, not built yet.
+     - The bias runs the power-on sequence whatever pd is (halt = pd and not fresh), with vbc
+       landed, and the decoder steers every segment to dump while pd is high.
+     - ``poweron_wake`` row (bias alone, pd released 10 µs after a 1 µs ramp): 0.09 to
+       0.27 LSB 200 ns after pd falls at the four corners; ``startup_late`` on the whole macro,
+       0.067 to 0.130 LSB.
    * - R4.6
      - medium
      - clk at 40 MHz in power-down toggles the register and the 19 driver latches: 25.9 µA at
        ff_hot against 5 µA.
-     - Not built yet. clk and tck gated by pd with the kit's latch-based clock gate.
-     - ``powerdown`` row with clocks running, not built yet.
+     - clk and tck each pass a kit clock gate (sky130_fd_sc_hd__dlclkp_1) enabled by pd low,
+       ahead of the clock mux.
+     - ``powerdown`` row with clk at 40 MHz and tck at 2 MHz on a clocked copy: 0.31 µA of
+       clock current, 2.59 µA in all at ff_hot; the sequencer and reset benches with pd
+       high.
    * - R4.7
      - high
      - A refresh that ties vbp to the chain while vbc is parked writes a conducting array's
@@ -332,15 +344,16 @@ into its own cell, bias with a lumped 255-unit load, at the four corners.
      - high
      - A level detector that ends the power-on bypass as soon as it trips lets the filter in
        while vdd still rises: 2 to 5 LSB 1 µs after a 100 µs ramp.
-     - Not built yet. vbp stays on the bypass until the supply has stopped rising.
-     - ``startup`` bench ramps, not built yet.
+     - Not built. No level detector is built (R4.4).
+     - ``poweron_ramp`` row: 0.22 to 0.85 LSB 1 µs after a 10 ms ramp, pending.
    * - R4.11
      - medium
      - A whole-macro powerdown deck with a 40 MHz clock and a 1 ms refresh needs 0.5 to 2
        CPU-hours a corner.
-     - The row becomes the sum of three short runs (clocks on the logic and drivers alone,
-       refresh charge on the bias deck, static current on the whole macro).
-     - ``powerdown`` row, not built yet.
+     - The row is the whole macro's worst static window plus the current that running clocks
+       add to a clocked copy of the logic, clock gates and drivers in the same deck. There is
+       no refresh, so no third part.
+     - ``powerdown`` row at ff_hot, 2.59 µA.
    * - B1
      - high
      - A held diode's drain runs to a rail in sleep, and joining it to its gate at wake-up puts
