@@ -61,7 +61,7 @@ test: logic layout unit
 
 # each block's shortest benches once at the crossing corners, outside CI; doc/crossings.rst records them
 crossings: logic layout
-	-$(SIGNOFF) sim crossings/pemwake_crossings.toml loop headroom wakeup_mismatch transfer hold mux_ron mux_stress \
+	-$(SIGNOFF) sim crossings/pemwake_crossings.toml loop headroom wakeup_mismatch transfer hold mux_ron mux_stress poweron \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/blocks | tee build/crossings_blocks.log
 	-$(SIGNOFF) sim crossings/pemwake_crossings.toml powerdown \
 		--corner $(CROSSINGS_FF) --samples 0 -j $(JOBS) --out build/crossings/powerdown | tee build/crossings_powerdown.log

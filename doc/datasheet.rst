@@ -272,8 +272,8 @@ tm and tck
 Wake-up sequence
 ----------------
 
-1. pd rises. The filter switches open, vbc is pulled to vdd and the array stops, and out
-   falls to 0 V. vbp keeps its operating voltage.
+1. pd rises. Every segment is steered to dump, the filter switches open, vbc is pulled to vdd
+   and the array stops, and out falls to 0 V. vbp keeps its operating voltage.
 2. pd falls. A boost copy of the vbc branch, ten times wider, drives vbc for a window set by
    a timer in the bias generator, and the output reaches 0.5 LSB of its final value in 34 to
    107 ns over the corners (wakeup bench, schematic with the extracted array).

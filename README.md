@@ -15,7 +15,10 @@ the isolated vbp and is joined to it again 1.5 µs later, through a bypass that 
 two steps, and a 5.3 MΩ filter then keeps the chain's noise off the output. Every awake period
 longer than the join time refreshes the held value, which droops by 0.025 mV over a 1 ms sleep
 at ff_hot (bias_hold bench, schematic of the bias generator, CI run of 000e0e2). A wake
-controller of its own (pemwake_wake) times these steps.
+controller of its own (pemwake_wake) times these steps. At power-on the bias runs this sequence
+once whatever pd is, with every segment steered to dump while pd is high, so the first wake-up
+after power-on is an ordinary one. clk and tck pass kit clock gates that pd closes, so no clock
+reaches the register or the drivers in power-down.
 
 Until the join the output comes from the held vbp and not from iref, so the 200 ns wake-up holds
 only while the die temperature stays within about 0.2 K and the supply within about 20 mV of
@@ -157,7 +160,7 @@ RUN=folder RUN_NAME="..."` redraws the datasheet's plots and table from one sign
 | Folder | Content |
 |---|---|
 | circuit | one SPICE subcircuit a block; `make_array.py` types out the array |
-| rtl | the register, test sequencer, clock mux and thermometer decoder in SystemVerilog |
+| rtl | the clock gates, register, test sequencer, clock mux and thermometer decoder in SystemVerilog |
 | scripts | synthesis, the writer of the logic's SPICE netlist, the OpenROAD flow script and the datasheet's generators |
 | flow | the flow's configuration, constraints and timing scripts |
 | model | the Python model of mismatch, output pole and noise |
