@@ -293,8 +293,8 @@ settled. The bias then runs through one wake-up sequence whatever pd is, with vb
 is loaded with the array conducting, and every segment is steered to dump while pd is high, so
 out stays at zero. If pd is high, the bias enters its first sleep when the sequence ends, about
 1.8 µs after the supply is ready, and the first wake-up is an ordinary one: 10 µs after a 1 µs
-ramp with pd held high, out is within 0.5 LSB of its final value 62 to 106 ns after pd falls,
-0.09 to 0.27 LSB at 200 ns (poweron bench, bias and wake controller schematics with a lumped
+ramp with pd held high, out is within 0.5 LSB of its final value 61 to 106 ns after pd falls,
+0.08 to 0.26 LSB at 200 ns (poweron bench, bias and wake controller schematics with a lumped
 255-unit load, ``signoff sim`` at the four corners on commit dfdbcb6). iref must be present
 during the load.
 

@@ -373,15 +373,27 @@ First wake after power-on with pd high
    array conducts during that load (vbc landed, R4.7), so the decoder steers every segment to
    dump while pd is high, and out stays at zero. The driver latches are open in power-down,
    because the clock gate holds dclk low, so the steering needs no change in the drivers. On the
-   bias alone (poweron bench, signoff sim at the four corners, schematic) the error 200 ns after
-   pd falls, 10 µs after a 1 µs ramp, is 0.26 LSB at tt, 0.27 at ss_cold, 0.09 at ss_hot and
-   0.20 at ff_hot, and the output is within 0.5 LSB after 79, 62, 106 and 76 ns. iref has to be
+   bias alone (poweron bench, ``signoff sim`` at the four corners, schematic, with the repair in
+   the next note) the error 200 ns after pd falls, 10 µs after a 1 µs ramp, is 0.26 LSB at tt,
+   0.17 at ss_cold, 0.08 at ss_hot and 0.10 at ff_hot, and the output is within 0.5 LSB after
+   79, 61, 106 and 77 ns. iref has to be
    present during the load. On the whole macro, pd high through the 1 µs ramp and released at
    2 µs, the error 1 µs later is 0.112 LSB at tt, 0.130 at ss_cold, 0.108 at ss_hot and 0.067
    at ff_hot (startup_late bench, ``signoff sim``, schematic with the extracted array, commits
    9ef091f and 8823e88), against 0.49 LSB at ss_hot before. The wake-up at ss_hot went from
    106.9 to 111.5 ns (wakeup bench). The only change on that path is that the switches now
    move from dump to out at wake-up, while vbc lands.
+
+Power-on load ended with the bypass closed
+   The crossings run of commit 8823e88 read 0.513 LSB at ff −40 °C 1.98 V with high resistors
+   for the first wake after a power-on with pd high (poweron bench, ``make crossings``), and the
+   output was right only at the join, 1.9 µs after pd fell. The fresh latch cleared when the
+   wide switch opened, so halt rose at once and the wide, narrow and iso switches opened
+   together, and the charge of the two bypass switches stayed on vbp. A normal sleep entry
+   opens only iso, because the bypass has been released 300 ns apart after the join. The fresh
+   latch is now cleared when the narrow switch opens, and the wide switch opens on run3 during
+   the power-on sequence as it does after every join. The same case reads 0.091 LSB, and the
+   four sign-off corners 0.08 to 0.26 LSB (poweron bench).
 
 Slow supply ramps (open)
    A supply ramp of 100 µs leaves out at zero well after the ramp (poweron bench, bias alone,

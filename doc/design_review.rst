@@ -307,8 +307,8 @@ clock gates and the power-on load.
        −255 LSB 200 ns after pd first falls.
      - The bias runs the power-on sequence whatever pd is (halt = pd and not fresh), with vbc
        landed, and the decoder steers every segment to dump while pd is high.
-     - ``poweron_wake`` row (bias alone, pd released 10 µs after a 1 µs ramp): 0.09 to
-       0.27 LSB 200 ns after pd falls at the four corners; ``startup_late`` on the whole macro,
+     - ``poweron_wake`` row (bias alone, pd released 10 µs after a 1 µs ramp): 0.08 to
+       0.26 LSB 200 ns after pd falls at the four corners; ``startup_late`` on the whole macro,
        0.067 to 0.130 LSB.
    * - R4.6
      - medium
