@@ -4,9 +4,12 @@ Crossings
 The four sign-off corners pair slow devices with high resistors at low supply and fast devices
 with low resistors at high supply. The crossings below take the other pairings that the
 specification's ranges allow, and each block's shortest benches run there once, outside CI.
-Every figure comes from one ``make crossings`` run of commit 9cf7254 (``signoff sim
-crossings/pemwake_crossings.toml ... --samples 0``), on the schematic of every block but the
-array, which is the extracted layout. No mismatch is applied.
+Every figure comes from one ``make crossings`` run of commit 8823e88 (``signoff sim
+crossings/pemwake_crossings.toml ... --samples 0``, 30 minutes on 8 cores), on the schematic of
+every block but the array, which is the extracted layout, except the first wake after power-on
+at ff_cold_high, which was run again on commit c77fc50 after its repair (design notes). The
+poweron bench runs the bias and the wake controller with a lumped 255-unit load. No mismatch
+is applied.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -75,7 +78,7 @@ Results
      - 69.5
      - 68.1
      - 67.7
-     - 68.4
+     - 68.3
    * - Saturation margin, mV (headroom)
      - ≥ 50
      - 88.2
@@ -87,17 +90,17 @@ Results
      - 147.5
    * - Wake-up after a 10 µs sleep, ns (wakeup_mismatch deck)
      - ≤ 200
-     - 84.7
-     - 105.2
-     - 89.1
-     - 33.6
-     - 72.0
-     - 77.1
-     - 87.7
+     - 85.4
+     - 106.3
+     - 89.2
+     - 35.1
+     - 72.4
+     - 78.4
+     - 88.2
    * - Transfer error at the major carries, LSB (transfer)
      - ≤ 0.5
      - 0.033
-     - 0.033
+     - 0.034
      - 0.085
      - 0.162
      - 0.036
@@ -108,53 +111,89 @@ Results
      - 0.641
      - 0.719
      - 0.728
-     - 0.970
+     - 0.969
      - 0.899
      - 0.801
      - 0.803
    * - Driver hold margin, ps (hold)
      - ≥ 100
-     - 572.9
-     - 577.2
-     - 373.1
-     - 373.1
-     - 239.2
-     - 371.4
-     - 356.9
+     - 1101.7
+     - 1024.8
+     - 685.9
+     - 685.8
+     - 470.8
+     - 700.7
+     - 655.6
    * - Clock to steering crossing, ns (hold)
      - ≤ 1.5
-     - 0.590
-     - 0.536
-     - 0.358
+     - 0.422
+     - 0.539
      - 0.362
-     - 0.245
-     - 0.385
-     - 0.360
+     - 0.365
+     - 0.248
+     - 0.387
+     - 0.365
    * - Mux on-resistance, Ω (mux_ron)
      - ≤ 1000
-     - 310.9
-     - 436.1
-     - 383.2
-     - 374.7
-     - 123.4
-     - 217.0
-     - 276.2
+     - 314.9
+     - 463.6
+     - 412.7
+     - 407.8
+     - 129.6
+     - 225.4
+     - 303.8
    * - Mux device voltage, V (mux_stress)
      - ≤ 1.98
-     - 1.705
-     - 1.703
-     - 1.666
-     - 1.712
-     - **2.043**
-     - 1.854
-     - 1.931
-   * - Power-down current, µA (powerdown)
+     - 1.765
+     - 1.761
+     - 1.746
+     - 1.783
+     - **2.084**
+     - 1.923
+     - 1.936
+   * - Error 1 µs after a 1 µs ramp, LSB (poweron)
+     - ≤ 0.5
+     - 0.025
+     - 0.071
+     - 0.032
+     - 0.066
+     - 0.039
+     - 0.039
+     - 0.053
+   * - Error 1 µs after a 100 µs ramp, LSB (poweron)
+     - ≤ 0.5
+     - **255.0**
+     - **255.0**
+     - **254.5**
+     - **254.9**
+     - **255.0**
+     - **255.0**
+     - **255.0**
+   * - Error 1 µs after a 10 ms ramp, LSB (poweron)
+     - ≤ 0.5
+     - **0.681**
+     - 0.291
+     - 0.291
+     - 0.329
+     - 0.452
+     - 0.349
+     - 0.310
+   * - First wake after power-on with pd high, LSB at 200 ns (poweron)
+     - ≤ 0.5
+     - 0.054
+     - 0.111
+     - 0.219
+     - 0.155
+     - 0.091
+     - 0.277
+     - 0.254
+   * - Power-down current with clocks running, µA (powerdown)
      - ≤ 5
      -
      -
-     - 1.58
-     - 1.93
-     - 1.07
+     - 1.57
+     - 1.70
+     - 0.48
      -
      -
 
@@ -163,7 +202,7 @@ Power-down runs at the three fast crossings only.
 Misses
 ------
 
-The test mux exceeds 1.98 V at ff_cold_high (2.043 V across the boosted nodes), as it does at
+The test mux exceeds 1.98 V at ff_cold_high (2.084 V across the boosted nodes), as it does at
 the ff_hot sign-off corner (2.041 V). Both corners run at 1.98 V, where any node a few tens of
 millivolts outside the rails already puts a device over the limit. The row stays open in
 ``signoff/pending`` with both figures.
@@ -173,4 +212,11 @@ because RL's resistor corner moves full scale by design (0.64 V with low resisto
 -40 C, 0.97 V with high resistors at ff and 125 C), so this is the expected process spread
 rather than a miss.
 
-Every other figure is met at every crossing.
+A 100 µs supply ramp leaves the bias without current at every crossing (254.5 to 255 LSB), as
+at the sign-off corners, and a 10 ms ramp leaves 0.68 LSB at ss_cold_low. The poweron_ramp row
+is open in ``signoff/pending``.
+
+The first wake after a power-on with pd high read 0.513 LSB at ff_cold_high in this run, because
+the power-on load ended with both bypass switches opening at the sleep entry. The fresh latch
+now clears only after the narrow switch has opened, and the case reads 0.091 LSB (poweron
+bench, ff_cold_high, commit c77fc50).
