@@ -446,7 +446,15 @@ Supply sensitivity (open)
    margin at ss_cold. Holding the iref pin at a fixed voltage would need an nfet cascode under
    nref, and at ss_cold the pin is 0.3 V at 1.62 V. A loop that holds the sink diode's drain at
    vbpd, and a stated output resistance for the chip's reference sink, are the two repairs
-   left. None was built, and the line row stays open.
+   left.
+
+   Two scratch bounds were run on the line deck at tt (not committed). With the sink mirror's
+   nfets twice as long and twice as wide (L 10 µm), the figure fell only from 21.2 to
+   19.3 LSB/V, and the gate area that the chain restarts through grew fourfold. With an nfet
+   cascode under nref whose gate was held by an ideal 0.9 V source, so that the pin stays near
+   0.2 V, the figure was 12.6 LSB/V: the sink's share is gone, but the macro's own 12 LSB/V is
+   left, and the full scale fell by 1.8% because the bench's sink then runs at a lower V_DS.
+   Neither reaches 2 LSB/V, no design was built, and the line row stays open.
 
 Bench jobs and memory
    ``make typical`` and ``make crossings`` start as many runs as there are cores, and a
