@@ -9,8 +9,8 @@ does not depend on the code, and the output spans 0 to 0.8 V at tt into the dete
 input. A test mode connects the output to an analog pad through a bootstrapped transmission gate
 while a sequencer steps the code on the tester's clock.
 
-Every figure in this datasheet comes from the CI run of commit 000e0e2 named under Electrical
-characteristics, and says whether the deck ran the schematic with the extracted array, a
+Every figure in this datasheet comes from the CI run of commit 9ad7e35 named under Electrical
+characteristics, unless its paragraph names another run, and says whether the deck ran the schematic with the extracted array, a
 block's schematic alone, the Python model, Icarus or the OpenROAD flow.
 
 Function
@@ -173,7 +173,7 @@ wake-up to 0.5 LSB therefore holds only under these conditions between sleep ent
        ff_hot (wakeup_supply)
    * - Sleep length
      - 1 ms simulated and met
-     - after 1 s, 0.66 LSB at tt, 2.1 LSB at ss_cold, 67 LSB at ss_hot and 313 LSB at ff_hot
+     - after 1 s, 0.67 LSB at tt, 2.2 LSB at ss_cold, 67 LSB at ss_hot and 313 LSB at ff_hot
        (wakeup_long, gmin 1e-15)
 
 iref need not be present while pd is high, and no refresh runs in power-down, so the power-down
@@ -186,10 +186,10 @@ characteristics (bias and wake controller schematics with a lumped 255-unit load
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from one CI run of commit 000e0e2 on a clean clone
-(``CI=true HOME=$(mktemp -d) bash .ci/run``, 72 minutes on 8 cores on 25 December 2026),
-whose verdict was SIGNOFF OPEN with four open rows: mux_stress, wakeup_drift, wakeup_supply and
-wakeup_long. Min and Max are taken over the corners
+Every figure in this section comes from one CI run of commit 9ad7e35 on a clean clone
+(``CI=true HOME=$(mktemp -d) bash .ci/run``, 65 minutes on 8 cores on 25 December 2026),
+whose verdict was SIGNOFF OPEN with six open rows: mux_stress, wakeup_drift, wakeup_supply,
+wakeup_long, poweron_ramp and line. Min and Max are taken over the corners
 and mismatch samples that the row runs, and Typ is the figure at tt, or the median of the tt
 samples; a row run at one corner gives that corner's figure. The Source column says what made
 each figure. "ngspice: schematic, extracted array" is a deck of the whole core, in which the
@@ -204,20 +204,27 @@ project's.
 
 .. include:: datasheet_figures.rst
 
-Six rows were not met in that run:
+Eight rows were not met in that run:
 
 * mux_stress, a row of the project's own: the largest voltage across two terminals of a test
-  mux device is 2.040 V at ff_hot against 1.98 V, across the output of a plate inverter
-  (xplatea_n) and vss, where the inverter's own gate charge kicks its output past vdd. The
-  supply itself is 1.98 V at ff_hot, so the row leaves no room for any node that leaves the
-  rails. Three attempts are recorded in the design notes, and the row stays open.
+  mux device is 2.116 V at ff_hot against 1.98 V, across boosta and vdd of xoffa_c. The deck's
+  operating point started at code 255 in this run, and the first clock edge dropped out from
+  full scale to 0 with the mux off, which pulled boosta to −0.136 V. With the operating point at
+  code 0 the worst was 2.040 V, across the output of a plate inverter (xplatea_n) and vss (CI
+  run of 907a8df). The supply itself is 1.98 V at ff_hot, so the row leaves no room for any
+  node that leaves the rails. Three attempts are recorded in the design notes, and the row
+  stays open.
 * wakeup_drift, wakeup_supply and wakeup_long, rows of the project's own on the bias and the
   wake controller: the held bias is corrected only at the join, so a 3% drift leaves 7.67 LSB,
   a supply move across the range 8.42 LSB (ss_cold), and a 1 s sleep 313 LSB (ff_hot) 200 ns
   after pd falls. Four attempts are recorded in the design notes, and the rows stay open. The
   wake-up conditions above state what the wake-up serves today.
-* The stretch wake-up of 100 ns: 106.9 ns at ss_hot (81.6 ns at tt). The 200 ns limit is met.
-* The stretch DNL of 0.3 LSB: 0.400 LSB in the worst of the 20 samples at tt, and 2 of the 20
+* poweron_ramp, a row of the project's own on the bias and the wake controller: 255 LSB 1 µs
+  after a 100 µs supply ramp (see Power-on). Four attempts are recorded in the design notes.
+* line, a row of the project's own: 27.1 LSB/V at ss_cold against 2 LSB/V (see Supply
+  sensitivity).
+* The stretch wake-up of 100 ns: 118.7 ns at ss_hot (82.7 ns at tt). The 200 ns limit is met.
+* The stretch DNL of 0.3 LSB: 0.329 LSB in the worst of the 20 samples at tt, and 3 of the 20
   samples above 0.3 LSB. The 0.5 LSB limit is met.
 
 Timing
@@ -227,9 +234,9 @@ clk and code
    code is set up at least 20 ns before the rising edge of clk that registers it and held 0 ns
    after it. These are the input budgets of the logic's flow constraints (code may change from 0
    to 5 ns after a rising edge, 20% of the 25 ns period), which the routed logic meets at the
-   slow and fast corners with a 5% derate (OpenROAD flow: setup slack 7.87 ns, hold slack 0.237
+   slow and fast corners with a 5% derate (OpenROAD flow: setup slack 7.70 ns, hold slack 0.132
    ns). The output starts to move on the falling edge of clk and settles to 0.5 LSB of a
-   full-scale step within 23.9 ns of it at worst (step bench, ss_hot, schematic with the
+   full-scale step within 24.0 ns of it at worst (step bench, ss_hot, schematic with the
    extracted array).
 
 pd
@@ -267,7 +274,7 @@ tm and tck
    about 1.0 µs to lift the pass gate over out at ss_cold (testmode runs before this one,
    schematic with the extracted array, recorded in the design notes). In this run the testmode
    bench (schematic with the extracted array) reads the pad at code 255 just before that edge
-   within 0.112 LSB of the same code read later, at every corner.
+   within 0.109 LSB of the same code read later, at every corner.
 
 Wake-up sequence
 ----------------
@@ -276,13 +283,13 @@ Wake-up sequence
    and the array stops, and out falls to 0 V. vbp keeps its operating voltage.
 2. pd falls. A boost copy of the vbc branch, ten times wider, drives vbc for a window set by
    a timer in the bias generator, and the output reaches 0.5 LSB of its final value in 34 to
-   107 ns over the corners (wakeup bench, schematic with the extracted array).
+   119 ns over the corners (wakeup bench, schematic with the extracted array).
 3. The reference chain restarts from the rails behind the isolated vbp and comes within 0.2% of
-   its final currents in 0.76 µs (tt) to 0.91 µs (ff_hot) (bias_hold bench, schematic of the
+   its final currents in 0.72 µs (tt) to 0.85 µs (ff_hot) (bias_hold bench, schematic of the
    bias generator).
 4. 1.4 to 1.5 µs after pd fell (bias_hold bench, schematic of the bias generator), the chain is
    joined to vbp through a wide and a narrow bypass switch, which open in turn about 300 ns
-   apart. The release leaves a step of 0.060 to 0.072 LSB on out (wakeup bench, schematic with
+   apart. The release leaves a step of 0.061 to 0.074 LSB on out (wakeup bench, schematic with
    the extracted array).
 
 Power-on
@@ -295,7 +302,7 @@ out stays at zero. If pd is high, the bias enters its first sleep when the seque
 1.8 µs after the supply is ready, and the first wake-up is an ordinary one: 10 µs after a 1 µs
 ramp with pd held high, out is within 0.5 LSB of its final value 61 to 106 ns after pd falls,
 0.08 to 0.26 LSB at 200 ns (poweron bench, bias and wake controller schematics with a lumped
-255-unit load, ``signoff sim`` at the four corners on commit dfdbcb6). iref must be present
+255-unit load). iref must be present
 during the load.
 
 Only the 1 µs ramp is served. The RC detector never fires on a slow ramp, so after a 100 µs ramp
@@ -308,7 +315,7 @@ Supply sensitivity
 
 The full scale at code 255 moves with vdd by 21.2 LSB/V at tt, 27.1 LSB/V at ss_cold and
 16.7 LSB/V at ff_hot, about 8 LSB across the supply range (line bench, bias and wake controller
-schematics with a lumped 255-unit load, ``signoff sim`` on commit dfdbcb6). About 9 LSB/V of the
+schematics with a lumped 255-unit load). About 9 LSB/V of the
 figure at tt is the output conductance of the bench's reference sink, because the iref pin sits
 one V_SG below vdd and moves with it. A sink with a higher output resistance lowers the figure
 by that share. The project's limit of 2 LSB/V is not met.
@@ -342,18 +349,18 @@ segment but b0 has its centroid at the centre, inside a ring of 68 dummies. It m
 99.1 µm × 93.1 µm (9,226 µm², the GDS that ``layout/pemwake_array.py`` drew in the run). In the
 same run it was clean in Magic and KLayout DRC and matched its schematic in netgen LVS
 (``signoff run signoff/pemwake_array.toml``, SIGNOFF PASS). The logic, placed and routed by the
-stock OpenROAD flow in the same run, has a die of 2,806 µm² and a core of 1,942 µm² with
-1,264 µm² of cells (65% of the core), of which 601 µm² are the 60 buffers that the flow added
-to meet the hold budget. The bias generator, drivers, switches, load and mux are not drawn yet,
+stock OpenROAD flow in the same run, has a die of 2,944 µm² and a core of 2,002 µm² with
+1,429 µm² in 170 cells (71% of the core), of which 31 are hold buffers that the flow added,
+and two are the clock gates. The bias generator, drivers, switches, load and mux are not drawn yet,
 so the macro's area is not known.
 
 Plots
 -----
 
 ``make datasheet`` draws the first five plots with ``scripts/datasheet_plots.py``, four from the
-data of the CI run of commit 000e0e2 and the held-error plot from ``signoff sim`` of its own
-bench, which no row of the run needs, on commit 87f08e1, whose decks load out with the
-kit's MIM capacitor in place of an ideal 1 pF. It renders the layout with
+data of the CI run of commit 9ad7e35 and the held-error plot from ``signoff sim`` of its own
+bench, which no row of the run needs, on commit bc557d7, whose bias and wake controller are
+those of the CI run. It renders the layout with
 ``layout/render_png.py`` from the GDS that ``layout/pemwake_array.py`` draws.
 
 .. figure:: pemwake_linearity.png
