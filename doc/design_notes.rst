@@ -381,8 +381,9 @@ First wake after power-on with pd high
    2 µs, the error 1 µs later is 0.112 LSB at tt, 0.130 at ss_cold, 0.108 at ss_hot and 0.067
    at ff_hot (startup_late bench, ``signoff sim``, schematic with the extracted array, commits
    9ef091f and 8823e88), against 0.49 LSB at ss_hot before. The wake-up at ss_hot went from
-   106.9 to 111.5 ns (wakeup bench). The only change on that path is that the switches now
-   move from dump to out at wake-up, while vbc lands.
+   106.9 ns (CI run of 000e0e2) to 111.5 ns (wakeup bench, ``signoff sim`` on 8823e88) and
+   118.7 ns (CI run of 9ad7e35). The switches now move from dump to out at wake-up, while vbc
+   lands. Where the rest of the change comes from was not looked for.
 
 Power-on load ended with the bypass closed
    The crossings run of commit 8823e88 read 0.513 LSB at ff −40 °C 1.98 V with high resistors
@@ -455,6 +456,14 @@ Supply sensitivity (open)
    0.2 V, the figure was 12.6 LSB/V: the sink's share is gone, but the macro's own 12 LSB/V is
    left, and the full scale fell by 1.8% because the bench's sink then runs at a lower V_DS.
    Neither reaches 2 LSB/V, no design was built, and the line row stays open.
+
+Mux stress from the operating point
+   In the CI run of 9ad7e35 the mux_stress deck's operating point came out at code 255 (out at
+   0.745 V at ff_hot), where it had been at code 0. The first falling clock edge, at 25 ns and
+   before the reset, then dropped out from full scale to 0 with the mux off, and boosta went
+   to −0.136 V, 2.116 V across xoffa_c against 1.98 V. The same fall happens in use whenever the
+   code drops from 255 to 0 with tm low, so the deck keeps it, and the row stays open with
+   the new figure.
 
 Bench jobs and memory
    ``make typical`` and ``make crossings`` start as many runs as there are cores, and a

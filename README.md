@@ -137,9 +137,9 @@ shows that the chain, without the 17 pF MOS capacitor on vbp, would re-acquire a
 (`doc/design_review.rst`) give the plan and its faults. The power-on row is open because the
 RC supply-ready detector does not fire on a slow ramp, and the level detectors tried so far
 trip above 1.62 V at ss_cold. The line row is open because the iref pin and the vbp diode's
-sink mirror both move with vdd where no cascode fits. The new logic cells moved the mismatch
-draws again, so the DNL, wakeup_mismatch and full-scale spread figures differ from the
-previous run with the same array. The saturation margin has little room at ss_cold (50.2 mV,
+sink mirror both move with vdd where no cascode fits. The netlist changed, and with it the
+fixed-seed mismatch draws, so the DNL, wakeup_mismatch and full-scale spread figures differ
+from the previous run with the same array. The saturation margin has little room at ss_cold (50.2 mV,
 the array's cascode at code 255). The bias generator, drivers, switches, load and mux are not
 drawn yet.
 
