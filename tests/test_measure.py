@@ -660,7 +660,7 @@ def test_wakeup_long_drift_and_missing_column(tmp_path, monkeypatch):
 # power-down current with clocks running
 
 def powerdown_record(path, static, stopped, running, columns=None):
-    time = np.linspace(0, stimuli.POWERDOWN_STOP, 6001)
+    time = np.linspace(0, stimuli.POWERDOWN_STOP, round(stimuli.POWERDOWN_STOP / 1e-9) + 1)
     vdd = np.full_like(time, -static[0])
     for (start, stop), value in zip(stimuli.POWERDOWN_WINDOWS.values(), static):
         vdd[(time >= start) & (time <= stop)] = -value
@@ -675,9 +675,9 @@ def powerdown_record(path, static, stopped, running, columns=None):
 def test_powerdown_adds_the_clock_current_to_the_worst_static_window(tmp_path, static):
     powerdown_record(tmp_path, static, 0.5e-6, 0.8e-6)
     figures = measure.bench_powerdown(tmp_path)
-    assert figures["idd_static_ua"] == pytest.approx(3.0, rel=1e-2)
+    assert figures["idd_static_ua"] == pytest.approx(3.0, rel=1e-6)
     assert figures["idd_clocks_ua"] == pytest.approx(0.3, rel=1e-2)
-    assert figures["idd_ua"] == pytest.approx(3.3, rel=1e-2)
+    assert figures["idd_ua"] == pytest.approx(3.3, rel=1e-3)
     assert figures["dclk_asleep_max_v"] == pytest.approx(0.01)
 
 
