@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/pemwake.toml
-BENCHES := transfer step wakeup linearity noise power powerdown startup startup_late \
+BENCHES := transfer step wakeup linearity noise power powerdown startup startup_late first_sleep \
 	segments headroom loop hold mux_ron mux_stress mux_dwell bias_hold burst_hold model testmode \
 	wakeup_drift wakeup_supply wakeup_long held_error timer line
 CROSSINGS := ss_cold_low,ss_hot_low,ff_hot_lowv_low,ff_hot_lowv_high,ff_cold_high,sf,fs

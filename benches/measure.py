@@ -392,19 +392,51 @@ def bench_startup(directory):
     return figures
 
 
+def first_wake(data, release, final_window):
+    """The first wake after a power-on with pd high until release: the error LATE_WAKE_READ after
+    pd falls and the wake-up time to 0.5 LSB, both against the final value at the end of the
+    record, with that value and its LSB."""
+    time, out = column(data, "time"), column(data, "v(out)")
+    final, lsb = full_scale_final(time, out, final_window)
+    if sample(time, out, release - 10e-9) > 0.25 * final:
+        raise MeasureError("the output was already up before pd was released")
+    edge = crossing(time, column(data, "v(pd)"), supply() / 2, True, release - 1e-9)
+    return {"wake_error_lsb": abs(sample(time, out, edge + stimuli.LATE_WAKE_READ) - final) / lsb,
+            "wakeup_ns": settle_time(time, out, edge, final, 0.5 * lsb) * 1e9,
+            "final_v": final}, lsb
+
+
 def bench_startup_late(directory):
     data = load(directory / "startup_late.dat")
     time, out = column(data, "time"), column(data, "v(out)")
-    final, lsb = full_scale_final(time, out, stimuli.LATE_FINAL)
-    if sample(time, out, stimuli.LATE_RELEASE - 10e-9) > 0.25 * final:
-        raise MeasureError("the output was already up before pd was released")
+    figures, lsb = first_wake(data, stimuli.LATE_RELEASE, stimuli.LATE_FINAL)
     filter_offset = sample(time, column(data, "v(xdut.xcore.vbp)"), stimuli.LATE_READ) - sample(
         time, column(data, "v(xdut.xcore.xbias.vbpd)"), stimuli.LATE_READ)
-    edge = crossing(time, column(data, "v(pd)"), supply() / 2, True, stimuli.LATE_RELEASE - 1e-9)
-    return {"error_lsb": abs(sample(time, out, stimuli.LATE_READ) - final) / lsb,
-            "wake_error_lsb": abs(sample(time, out, edge + stimuli.LATE_WAKE_READ) - final) / lsb,
-            "wakeup_ns": settle_time(time, out, edge, final, 0.5 * lsb) * 1e9,
-            "filter_offset_uv": filter_offset * 1e6, "final_v": final}
+    figures["error_lsb"] = abs(sample(time, out, stimuli.LATE_READ) - figures["final_v"]) / lsb
+    figures["filter_offset_uv"] = filter_offset * 1e6
+    return figures
+
+
+# the end of the power-on load is a race of a few ns, so the record must step finely across it
+LOAD_END_STEP = 1e-9
+
+
+def bench_first_sleep(directory):
+    """The first wake after the power-on load has ended with pd high, read through the join and
+    the bypass release to the end of the record."""
+    data = load(directory / "first_sleep.dat")
+    time = column(data, "time")
+    release = stimuli.FIRST_SLEEP_RELEASE
+    load_end = crossing(time, column(data, "v(xdut.xcore.xwake.fresh)"), supply() / 2, True, 2e-6)
+    if load_end > release:
+        raise MeasureError("the power-on load had not ended when pd was released")
+    index = np.searchsorted(time, load_end)
+    step = time[index] - time[index - 1]
+    if step > LOAD_END_STEP:
+        raise MeasureError(f"the record steps {step * 1e9:.3g} ns at once across the end of the power-on load")
+    figures = first_wake(data, release, stimuli.FIRST_SLEEP_FINAL)[0]
+    figures["load_end_us"] = load_end * 1e6
+    return figures
 
 
 def bench_linearity(directory):

@@ -176,6 +176,13 @@ LATE_READ = 12e-6
 LATE_STOP = 2.4e-3
 LATE_FINAL = (2.38e-3, 2.4e-3)
 
+# whole macro, pd high through a 1 us ramp and released 200 us after it, past the power-on load, so
+# the first wake starts from the first sleep; the output's final value is read ten filter time
+# constants later
+FIRST_SLEEP_RELEASE = 201e-6
+FIRST_SLEEP_STOP = FIRST_SLEEP_RELEASE + 2.4e-3
+FIRST_SLEEP_FINAL = (FIRST_SLEEP_STOP - 20e-6, FIRST_SLEEP_STOP)
+
 # power-on of the bias alone: three supply ramps with pd low, each read 1 us after it ends, and a
 # 1 us ramp with pd high until 200 us after it, past the power-on load, read 200 ns after pd falls
 POWERON_RAMPS = {"ramp_1us": 1e-6, "ramp_100us": 100e-6, "ramp_10ms": 10e-3}
@@ -398,15 +405,24 @@ def poweron():
     return schedule
 
 
-def startup_late():
-    """A code clocked while pd is high is dropped, so code 255 is clocked in at 40 MHz from the
-    moment pd falls, and the wake-up time includes the first clock."""
-    schedule = Schedule("startup_late", stop=LATE_STOP)
+def released(name, release, stop):
+    """pd high from power-on until release. A code clocked while pd is high is dropped, so code
+    255 is clocked in at 40 MHz from the moment pd falls, and the wake-up time includes the first
+    clock."""
+    schedule = Schedule(name, stop=stop)
     schedule.set_code(0.0, 255)
     schedule.set("pd", 0.0, 1)
-    schedule.set("pd", LATE_RELEASE, 0)
-    schedule.clock(LATE_RELEASE, WAKE_PERIOD, WAKE_CLOCKS)
+    schedule.set("pd", release, 0)
+    schedule.clock(release, WAKE_PERIOD, WAKE_CLOCKS)
     return schedule
+
+
+def startup_late():
+    return released("startup_late", LATE_RELEASE, LATE_STOP)
+
+
+def first_sleep():
+    return released("first_sleep", FIRST_SLEEP_RELEASE, FIRST_SLEEP_STOP)
 
 
 def powerdown():
@@ -472,7 +488,7 @@ def testmode():
 
 SCHEDULES = {"transfer": transfer, "linearity": linearity, "step": step, "wakeup": wakeup,
              "wakeup_mismatch": wakeup_mismatch, "power": power,
-             "startup": startup, "startup_late": startup_late, "powerdown": powerdown, "bias_hold": bias_hold, "burst_hold": burst_hold,
+             "startup": startup, "startup_late": startup_late, "first_sleep": first_sleep, "powerdown": powerdown, "bias_hold": bias_hold, "burst_hold": burst_hold,
              "wakeup_drift": wakeup_drift, "held_error": held_error, "wakeup_supply": wakeup_supply, "wakeup_long": wakeup_long,
              "testmode": testmode, "poweron": poweron}
 

@@ -268,6 +268,51 @@ def test_startup_late_known_answer_and_early_output(tmp_path, monkeypatch):
         measure.bench_startup_late(tmp_path)
 
 
+def first_sleep_record(path, out, load_end=150e-6, step=0.1e-9):
+    release = stimuli.FIRST_SLEEP_RELEASE
+    time = np.unique(np.concatenate((np.linspace(0, release + 3e-6, 2001),
+                                     np.arange(load_end - 5e-9, load_end + 5e-9, step),
+                                     np.linspace(release - 10e-9, release + 3e-6, 30101),
+                                     np.linspace(release + 3e-6, stimuli.FIRST_SLEEP_STOP, 50))))
+    fresh = np.where((time > 1e-6) & (time < load_end), 1.8, 0.0)
+    pd = np.where(time < release, 1.8, 0.0)
+    columns = [time, out(time), pd, np.full_like(time, 0.5), fresh, np.zeros_like(time), pd]
+    write(path / "first_sleep.dat", ["time", "v(out)", "v(pd)", "v(xdut.xcore.vbp)", "v(xdut.xcore.xwake.fresh)",
+                                     "v(xdut.xcore.narrow)", "v(xdut.xcore.halt)"], zip(*columns))
+
+
+def test_first_sleep_reads_the_wake_through_the_join(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    release, lsb = stimuli.FIRST_SLEEP_RELEASE, 0.8 / 255
+    # up 50 ns after pd falls, 0.3 LSB low, then 0.7 LSB low from 1.9 to 2.1 us, then right
+    def out(time):
+        after = time - release
+        dip = (after > 1.9e-6) & (after < 2.1e-6)
+        return np.where(after < 50e-9, 0.0, 0.8 - 0.3 * lsb * (after < 2.1e-6) - 0.4 * lsb * dip)
+    first_sleep_record(tmp_path, out)
+    figures = measure.bench_first_sleep(tmp_path)
+    assert figures["wakeup_ns"] == pytest.approx(2100, abs=1)
+    assert figures["wake_error_lsb"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["load_end_us"] == pytest.approx(150, abs=0.01)
+    assert figures["final_v"] == pytest.approx(0.8)
+
+
+def test_first_sleep_fails_on_a_coarse_or_late_load_end(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    out = lambda time: np.where(time < stimuli.FIRST_SLEEP_RELEASE + 50e-9, 0.0, 0.8)
+    first_sleep_record(tmp_path, out, step=0.5e-9)
+    assert measure.bench_first_sleep(tmp_path)["wakeup_ns"] == pytest.approx(50, abs=0.5)
+    first_sleep_record(tmp_path, out, step=2e-9)
+    with pytest.raises(measure.MeasureError, match="steps"):
+        measure.bench_first_sleep(tmp_path)
+    first_sleep_record(tmp_path, out, load_end=201.5e-6)
+    with pytest.raises(measure.MeasureError, match="had not ended"):
+        measure.bench_first_sleep(tmp_path)
+    (tmp_path / "first_sleep.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_first_sleep(tmp_path)
+
+
 def test_startup_reads_each_run_one_us_after_its_ramp(tmp_path):
     lsb = 0.8 / 255
     for (name, ramp), error in zip(stimuli.STARTUP_RAMPS.items(), (0.1, 0.7, 0.3)):
