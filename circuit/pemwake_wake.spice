@@ -109,14 +109,20 @@ xnt4 t4 run3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xprun4 run4 t4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnrun4 run4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* fresh latch: set while the supply is not ready, cleared when the narrow bypass switch first opens
-* vbp holds nothing worth keeping until then, so the filter stays bypassed. a power-on load with
-* pd high then ends with both bypass switches already open, as every sleep entry does
+* fresh latch: set while the supply is not ready, cleared once the narrow bypass switch is open
+* vbp holds nothing worth keeping until then, so the filter stays bypassed. the clear waits for
+* the narrow gate itself to be down, because it raises halt, and halt's vbpd pull-up must not
+* reach vbp through a closing switch
 xpdone4 done4 run4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndone4 done4 run4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* trips near 0.6 V, below vbp plus the narrow switch's threshold at every corner
+xpopened opened narrow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnopened opened narrow vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpfresh1 fresh_m1 done4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpfresh3 fresh_m1 opened vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpfresh2 fresh stale fresh_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnfresh1 fresh done4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xnfresh1 fresh done4 fresh_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xnfresh3 fresh_s opened vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xnfresh2 fresh stale vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xpstale1 stale_m1 notready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpstale2 stale fresh stale_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -124,7 +130,7 @@ xnstale1 stale notready vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=
 xnstale2 stale fresh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * filter switch gates
-* iso = fresh or join; wide = run3 and (fresh or join); narrow = fresh or (join and run4)
+* iso = fresh or join; wide = run3 and (fresh or join); narrow = run4 and (fresh or join)
 * each gate rises through about 300 kohm into 200 fF and falls at once, so the vbp diode takes
 * the switches' gate charge as it comes rather than vbp
 xpison1 iso_nm fresh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -147,8 +153,8 @@ xcwide wide vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xnwide wide wide_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xpnarrown1 narrow_nm fresh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpnarrown2 narrow_n join narrow_nm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpnarrown3 narrow_n run4 narrow_nm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnnarrown1 narrow_n fresh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpnarrown3 narrow_n run4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnnarrown1 narrow_n fresh narrow_ns vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnnarrown2 narrow_n join narrow_ns vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnnarrown3 narrow_ns run4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpnarrow narrow_r narrow_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

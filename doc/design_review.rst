@@ -241,8 +241,8 @@ case, with the sleep and wake sequences a duty-cycled core produces.
      - medium
      - At power-on vbp holds nothing worth keeping, and a first awake period shorter than
        the join would leave it isolated at a wrong value.
-     - A latch set while the supply is not ready keeps the bypass closed until the wide
-       switch first opens.
+     - A latch set while the supply is not ready keeps the bypass closed until the narrow
+       switch has opened at the end of the power-on load.
      - ``startup`` and ``startup_late`` rows at every corner.
 
 
@@ -358,6 +358,12 @@ poweron bench with the level and slope detectors.
        add to a clocked copy of the logic, clock gates and drivers in the same deck. There is
        no refresh, so no third part.
      - ``powerdown`` row at ff_hot, 2.59 µA.
+   * - R4.12
+     - high
+     - A power-on load ending with pd high let halt's vbpd pull-up beat the narrow switch's
+       opening: first wake 0.51 LSB off at 200 ns (ss_hot).
+     - Fresh latch clears once the narrow gate is down.
+     - ``first_sleep`` at every corner.
    * - B1
      - high
      - A held diode's drain runs to a rail in sleep, and joining it to its gate at wake-up puts
