@@ -9,7 +9,7 @@ does not depend on the code, and the output spans 0 to 0.8 V at tt into the dete
 input. A test mode connects the output to an analog pad through a bootstrapped transmission gate
 while a sequencer steps the code on the tester's clock.
 
-Every figure in this datasheet comes from the CI run of commit 8f6a88a named under Electrical
+Every figure in this datasheet comes from the CI run of commit 36f98fa named under Electrical
 characteristics, unless its paragraph names another run, and says whether the deck ran the schematic with the extracted array, a
 block's schematic alone, the Python model, Icarus or the OpenROAD flow.
 
@@ -173,7 +173,7 @@ wake-up to 0.5 LSB therefore holds only under these conditions between sleep ent
        ff_hot (wakeup_supply)
    * - Sleep length
      - 1 ms simulated and met
-     - after 1 s, 0.67 LSB at tt, 2.2 LSB at ss_cold, 67 LSB at ss_hot and 313 LSB at ff_hot
+     - after 1 s, 0.66 LSB at tt, 2.2 LSB at ss_cold, 67 LSB at ss_hot and 313 LSB at ff_hot
        (wakeup_long, gmin 1e-15)
 
 iref need not be present while pd is high, and no refresh runs in power-down, so the power-down
@@ -186,8 +186,8 @@ characteristics (bias and wake controller schematics with a lumped 255-unit load
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from one CI run of commit 8f6a88a on a clean clone
-(``CI=true HOME=$(mktemp -d) bash .ci/run``, 66 minutes on 8 cores on 25 December 2026),
+Every figure in this section comes from one CI run of commit 36f98fa on a clean clone
+(``CI=true HOME=$(mktemp -d) bash .ci/run``, 111 minutes on 8 cores on 26 December 2026),
 whose verdict was SIGNOFF OPEN with seven open rows: startup, mux_stress, wakeup_drift,
 wakeup_supply, wakeup_long, poweron_ramp and line. Min and Max are taken over the corners
 and mismatch samples that the row runs, and Typ is the figure at tt, or the median of the tt
@@ -206,16 +206,17 @@ project's.
 
 Eight rows were not met in that run:
 
-* startup, a row of the specification: 0.689 LSB at ss_cold 1 µs after a 10 ms supply ramp
+* startup, a row of the specification: 0.690 LSB at ss_cold 1 µs after a 10 ms supply ramp
   against 0.5 LSB. The 1 µs and 100 µs ramps read at most 0.24 LSB, and the 10 ms ramp 0.21 to
   0.31 LSB at the other corners (see Power-on).
 * mux_stress, a row of the project's own: the largest voltage across two terminals of a test
-  mux device is 2.116 V at ff_hot against 1.98 V, across boosta and vdd of xoffa_c. The deck's
-  operating point starts at code 255, and the first clock edge drops out from full scale to 0
-  with the mux off, which pulls boosta to −0.136 V. With the operating point at code 0 the worst
-  was 2.040 V, across the output of a plate inverter (xplatea_n) and vss (CI run of 907a8df).
-  The supply itself is 1.98 V at ff_hot, so the row leaves no room for any node that leaves the
-  rails. Three attempts are recorded in the design notes, and the row stays open.
+  mux device is 2.042 V at ff_hot against 1.98 V, across the output of a plate inverter
+  (xplatea_n) and vss. The figure depends on the code at which the deck's operating point
+  starts. Where it started at code 255, the first clock edge dropped out from full scale to 0
+  with the mux off, which pulled boosta to −0.136 V and gave 2.116 V across boosta and vdd of
+  xoffa_c (CI run of 8f6a88a). The supply itself is 1.98 V at ff_hot, so the row leaves no
+  room for any node that leaves the rails. Three attempts are recorded in the design notes, and
+  the row stays open.
 * wakeup_drift, wakeup_supply and wakeup_long, rows of the project's own on the bias and the
   wake controller: the held bias is corrected only at the join, so a 3% drift leaves 7.67 LSB,
   a supply move across the range 8.41 LSB (ss_cold), and a 1 s sleep 313 LSB (ff_hot) 200 ns
@@ -225,9 +226,9 @@ Eight rows were not met in that run:
   ss_cold 1 µs after a 10 ms supply ramp, the same cause as the startup row (see Power-on).
 * line, a row of the project's own: 27.1 LSB/V at ss_cold against 2 LSB/V (see Supply
   sensitivity).
-* The stretch wake-up of 100 ns: 111.7 ns at ss_hot (82.6 ns at tt). The 200 ns limit is met.
+* The stretch wake-up of 100 ns: 111.8 ns at ss_hot (82.3 ns at tt). The 200 ns limit is met.
 
-The stretch DNL of 0.3 LSB was met in this run, 0.295 LSB in the worst of the 20 samples at tt.
+The stretch DNL of 0.3 LSB was met in this run, 0.269 LSB in the worst of the 20 samples at tt.
 The fixed-seed mismatch draws follow the netlist's device order, and the wake controller gained
 devices, so the samples differ from those of earlier runs.
 
@@ -251,7 +252,7 @@ pd
    vbp droops by 0.025 mV over a 1 ms sleep at ff_hot, which leaves the output 0.054 LSB off at
    full scale (bias_hold bench, schematic of the bias generator), and 158 mV over 1 s (313 LSB,
    wakeup_long). Eight 300 ns sleeps in a row, each after 600 ns awake and so without a join,
-   leave the output at most 0.110 LSB off (burst_hold bench, ss_hot, schematic of the bias
+   leave the output at most 0.109 LSB off (burst_hold bench, ss_hot, schematic of the bias
    generator).
 
 pd and the clocks
@@ -278,7 +279,7 @@ tm and tck
    about 1.0 µs to lift the pass gate over out at ss_cold (testmode runs before this one,
    schematic with the extracted array, recorded in the design notes). In this run the testmode
    bench (schematic with the extracted array) reads the pad at code 255 just before that edge
-   within 0.109 LSB of the same code read later, at every corner.
+   within 0.115 LSB of the same code read later, at every corner.
 
 Wake-up sequence
 ----------------
@@ -293,7 +294,7 @@ Wake-up sequence
    bias generator).
 4. 1.4 to 1.5 µs after pd fell (bias_hold bench, schematic of the bias generator), the chain is
    joined to vbp through a wide and a narrow bypass switch, which open in turn about 300 ns
-   apart. The release leaves a step of 0.063 to 0.070 LSB on out (wakeup bench, schematic with
+   apart. The release leaves a step of 0.061 to 0.071 LSB on out (wakeup bench, schematic with
    the extracted array).
 
 Power-on
@@ -307,15 +308,17 @@ segment is steered to dump while pd is high, so out stays at zero then. vbp stay
 filter bypass, tied to the live diode, until a slope detector sees that vdd has stopped
 rising. The slope detector holds for ramps faster than about 8 V/ms and lets go 60 to 145 µs
 after the supply stops (same scratch deck), and the release then takes about 2 µs. Until then
-pd is ignored and
-the macro draws its active current. If pd is high when the load ends, the bias enters its
-first sleep, and the first wake-up is an ordinary one. iref must be present during the load.
+pd is ignored and the macro draws its active current. The load ends with the narrow bypass
+switch open before the chain stops, so if pd is high then, the bias enters its first sleep as it
+enters every later one, and the first wake-up is an ordinary one: within 0.5 LSB 40.5 to
+90.2 ns after pd falls, read through the join (first_sleep row). iref must be present during
+the load.
 
 .. list-table::
    :header-rows: 1
 
    * - Case
-     - Whole core (startup, first_wake)
+     - Whole core (startup, first_wake, first_sleep)
      - Bias alone (poweron)
    * - 1 µs ramp, pd low, error 1 µs after the ramp
      - 0.013 to 0.24 LSB
@@ -329,13 +332,16 @@ first sleep, and the first wake-up is an ordinary one. iref must be present duri
    * - pd high through a 1 µs ramp, released 10 µs later, during the load: wake-up to 0.5 LSB
      - 37.9 to 49.6 ns, code clocked from pd's fall
      -
-   * - pd high through a 1 µs ramp, released 200 µs later, after the load: error 200 ns after
-       pd falls
-     -
+   * - pd high through a 1 µs ramp, released 200 µs later, after the load: wake-up to 0.5 LSB
+       read through the join (whole core), error 200 ns after pd falls (bias alone)
+     - 40.5 to 90.2 ns, code clocked from pd's fall
      - 0.072 to 0.27 LSB
 
-Figures from the CI run of 8f6a88a. The whole core is the schematic with the extracted array,
-and the bias alone is the bias and wake controller schematics with a lumped 255-unit load.
+Figures from the CI run of 36f98fa. The whole core is the schematic with the extracted array,
+and the bias alone is the bias and wake controller schematics with a lumped 255-unit load. The
+end of the load is a race of a few ns, which the first_sleep deck resolves with a fine time
+step. The bias-alone deck runs with a 1 µs maximum step and steps over it (design notes), so
+its figure after the load is not a resolved one.
 
 A 10 ms ramp rises too slowly for the slope detector, so vbp is released while vdd still
 rises, and the filter then lags the chain by the supply sensitivity below. The error 1 µs
@@ -394,8 +400,8 @@ Plots
 -----
 
 ``make datasheet`` draws the first five plots with ``scripts/datasheet_plots.py``, four from the
-data of the CI run of commit 8f6a88a and the held-error plot from ``signoff sim`` of its own
-bench, which no row of the run needs, on commit 8f6a88a, the commit of the CI run. It renders the layout with
+data of the CI run of commit 36f98fa and the held-error plot from ``signoff sim`` of its own
+bench, which no row of the run needs, on commit 36f98fa, the commit of the CI run. It renders the layout with
 ``layout/render_png.py`` from the GDS that ``layout/pemwake_array.py`` draws.
 
 .. figure:: pemwake_linearity.png

@@ -439,7 +439,8 @@ First sleep entered through a closing bypass switch
    trips near 0.6 V, sees it down. halt now starts to rise 1.2 to 3.2 ns after the narrow gate is
    below 0.3 V. The first wake is within 0.5 LSB after 79.7 ns at tt, 40.6 ns at ss_cold, 48.1 ns
    at ss_hot and 90.4 ns at ff_hot, 0.034 LSB off at ss_hot 200 ns after pd falls, and at most 0.18
-   LSB off at the join (same deck and settings). The other benches that pass through the wake
+   LSB off at the join (same deck and settings). With the committed deck (chgtol 1e-15) the CI run
+   of 36f98fa reads 79.5, 40.5, 48.1 and 90.2 ns. The other benches that pass through the wake
    controller's sequences read as before at the corner each was run at: wakeup at tt and ss_hot
    (82.3 and 111.8 ns, bypass step 0.061 and 0.071 LSB), startup_late at ss_hot (0.108 LSB, first
    wake 49.6 ns), poweron at tt, burst_hold at ss_hot and bias_hold at ff_hot (``signoff sim``).
@@ -946,6 +947,14 @@ Sign-off run time
    wakeup_mismatch samples take 53 CPU-minutes, and startup, startup_late, transfer, wakeup and
    mux_stress about 18 CPU-minutes each. A shorter linearity deck (fewer codes per run, with the
    rest from the model) is the way back to 30 minutes, and is not built.
+
+   The CI run of 36f98fa took 111 minutes, against 66 for the run of 8f6a88a. The first_sleep
+   bench added 31 CPU-minutes (492 s at most). Four decks ran past 10 minutes: startup at
+   ss_cold (1,331 s), testmode at ff_hot (911 s), the longest linearity sample (896 s) and
+   powerdown (886 s). The wakeup deck at tt, run by ``signoff sim`` two at a time after that
+   run, took 12.5 minutes on both the old and the new wake controller, with 5,199 and 5,212 time
+   points, so the new wake controller does not slow the decks, and the rest of the rise was not
+   traced further.
 
 Residue left on vbp when the filter bypass opens
    With the first bias the start-up rows read 0.38 LSB at ss_cold against 0.5 LSB (startup and

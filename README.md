@@ -17,7 +17,7 @@ longer than the join time refreshes the held value, which droops by 0.025 mV ove
 at ff_hot (bias_hold bench, schematic of the bias generator, CI run of 9ad7e35). A wake
 controller of its own (pemwake_wake) times these steps. At power-on the bias runs this sequence
 once whatever pd is, with every segment steered to dump while pd is high, so the first wake-up
-after power-on is an ordinary one. clk and tck pass kit clock gates that pd closes, so no clock
+after power-on is an ordinary one (first_sleep row, below). clk and tck pass kit clock gates that pd closes, so no clock
 reaches the register or the drivers in power-down.
 
 Until the join the output comes from the held vbp and not from iref, so the 200 ns wake-up holds
@@ -58,8 +58,8 @@ built yet (its timer is, `circuit/pemwake_timer.spice`).
 
 `doc/datasheet.rst` is the reference manual: ports, operating conditions, the table of
 characteristics with minimum, typical and maximum, timing, the wake-up and test-mode sequences,
-area and plots. Every figure below comes from one `.ci/run` of commit 8f6a88a on a clean clone
-(66 minutes on 8 cores, verdict SIGNOFF OPEN with seven open rows: startup, mux_stress,
+area and plots. Every figure below comes from one `.ci/run` of commit 36f98fa on a clean clone
+(111 minutes on 8 cores, verdict SIGNOFF OPEN with seven open rows: startup, mux_stress,
 wakeup_drift, wakeup_supply, wakeup_long, poweron_ramp and line), at the corners tt
 (27 C, 1.8 V), ss_cold (-40 C, 1.62 V), ss_hot (125 C, 1.62 V) and ff_hot (125 C, 1.98 V),
 with resistor and capacitor corners as in `signoff/pemwake.limits.toml`. In the decks of the
@@ -69,16 +69,16 @@ timer rows run on their own blocks' schematics. "Worst" is the worst corner or s
 
 | Row | Limit | Worst | Where | Best |
 |---|---|---|---|---|
-| Wake-up to 0.5 LSB at code 255 | ≤ 200 ns | 111.7 ns | ss_hot | 35.1 ns (ss_cold) |
+| Wake-up to 0.5 LSB at code 255 | ≤ 200 ns | 111.8 ns | ss_hot | 35.1 ns (ss_cold) |
 | Full-scale step settling to 0.5 LSB | ≤ 25 ns | 24.0 ns | ss_hot | 12.8 ns (ff_hot) |
-| DNL, 20 mismatch samples | ≤ 0.5 LSB | 0.29 LSB | tt | 0.12 LSB |
-| End-point INL, 20 mismatch samples | ≤ 1.0 LSB | 0.39 LSB | tt | 0.13 LSB |
+| DNL, 20 mismatch samples | ≤ 0.5 LSB | 0.27 LSB | tt | 0.10 LSB |
+| End-point INL, 20 mismatch samples | ≤ 1.0 LSB | 0.57 LSB | tt | 0.14 LSB |
 | Mid-scale noise, 1 kHz to 1 GHz | ≤ 200 µV | 138.8 µV | tt, 125 C | 125.3 µV (27 C) |
 | Active power, 40 MHz, codes 0 and 255 | ≤ 2.0 mW | 1.53 mW | tt | |
 | Power-down current, clk at 40 MHz and tck at 2 MHz | ≤ 5 µA | 3.48 µA | ff_hot | |
 | Full scale | 0.76 to 0.84 V | 0.802 V | tt | |
 | Transfer error, every thermometer carry | ≤ 0.5 LSB | 0.104 LSB | ss_hot | 0.029 LSB (tt) |
-| Test mode step error on the pad, tck at 2 MHz | ≤ 0.5 LSB | 0.149 LSB | ss_cold | 0.029 LSB (tt) |
+| Test mode step error on the pad, tck at 2 MHz | ≤ 0.5 LSB | 0.149 LSB | ss_cold | 0.042 LSB (tt) |
 | Phase margin of the bias loops | ≥ 60° | 68.0° | ff_hot | 70.7° (ss_cold) |
 | Start-up error 1 µs after a supply ramp of 1 µs, 100 µs or 10 ms, worst of the three | ≤ 0.5 LSB | 0.69 LSB, missed | ss_cold | 0.21 LSB (ff_hot) |
 | Model against transistors, mid-scale noise | ≤ 15% | 4.4% | tt | |
@@ -87,8 +87,8 @@ timer rows run on their own blocks' schematics. "Worst" is the worst corner or s
 | Logic flow: routing and DRC violations | 0 | 0 | | |
 | Logic flow: setup slack, slow and fast corners | ≥ 0 ns | 7.70 ns | | |
 | Logic flow: hold slack, slow and fast corners | ≥ 0 ns | 0.132 ns | | |
-| Stretch: wake-up | ≤ 100 ns | 111.7 ns, missed | ss_hot | 35.1 ns |
-| Stretch: DNL | ≤ 0.3 LSB | 0.29 LSB | tt | 0.12 LSB |
+| Stretch: wake-up | ≤ 100 ns | 111.8 ns, missed | ss_hot | 35.1 ns |
+| Stretch: DNL | ≤ 0.3 LSB | 0.27 LSB | tt | 0.10 LSB |
 
 Rows of the project's own, in the same run:
 
@@ -97,18 +97,19 @@ Rows of the project's own, in the same run:
 | Saturation margin of source, cascode and bias sinks | ≥ 50 mV | 50.2 mV | ss_cold |
 | Start-up error 1 µs after pd is released 10 µs after a 1 µs ramp | ≤ 0.5 LSB | 0.108 LSB | ss_hot |
 | First wake after power-on, pd released 10 µs after a 1 µs ramp | ≤ 200 ns | 49.6 ns | ss_hot |
+| First wake after power-on with pd high until 200 µs after a 1 µs ramp, past the load, to 0.5 LSB through the join | ≤ 200 ns | 90.2 ns | ff_hot |
 | Static error with each segment added in turn | ≤ 0.5 LSB | 0.042 LSB | ss_hot |
 | Driver latch hold margin | ≥ 100 ps | 522 ps | ff_hot |
 | Clock edge to steering-pair crossing | ≤ 1.5 ns | 0.60 ns | ss_cold |
 | Test mux on-resistance, 0 to 1 V | ≤ 1 kΩ | 475 Ω | ss_hot |
-| Largest voltage across a test mux device, 0 to 255 and back | ≤ 1.98 V | 2.116 V, missed | ff_hot |
+| Largest voltage across a test mux device, 0 to 255 and back | ≤ 1.98 V | 2.042 V, missed | ff_hot |
 | Pad against out after a 100 µs pause with no clock | ≤ 0.5 LSB | 0.003 LSB | ff_hot |
-| Wake-up after a 10 µs sleep, 20 mismatch samples at tt | ≤ 200 ns | 93.4 ns | tt |
-| The same, 20 mismatch samples at ss_hot | ≤ 200 ns | 110.0 ns | ss_hot |
-| Full scale under mismatch, σ/mean of 20 samples | ≤ 1% | 0.94% | tt |
-| Step on out when the vbp filter bypass is released | ≤ 0.1 LSB | 0.070 LSB | ff_hot |
+| Wake-up after a 10 µs sleep, 20 mismatch samples at tt | ≤ 200 ns | 89.2 ns | tt |
+| The same, 20 mismatch samples at ss_hot | ≤ 200 ns | 105.8 ns | ss_hot |
+| Full scale under mismatch, σ/mean of 20 samples | ≤ 1% | 0.64% | tt |
+| Step on out when the vbp filter bypass is released | ≤ 0.1 LSB | 0.071 LSB | ff_hot |
 | Reference chain settled before the join, after a 1 ms sleep | ≥ 0 ns | 549 ns | ff_hot |
-| Held output after eight short sleeps without a join | ≤ 0.5 LSB | 0.110 LSB | ss_hot |
+| Held output after eight short sleeps without a join | ≤ 0.5 LSB | 0.109 LSB | ss_hot |
 | iref moved by 3% during a sleep, error 200 ns after pd falls (bias alone) | ≤ 0.5 LSB | 7.67 LSB, missed | tt |
 | vdd moved across its range during a sleep, the same (bias alone) | ≤ 0.5 LSB | 8.41 LSB, missed | ss_cold |
 | A 1 s sleep, the same (bias alone) | ≤ 0.5 LSB | 313 LSB, missed | ff_hot |
@@ -118,7 +119,7 @@ Rows of the project's own, in the same run:
 | Refresh timer period (timer alone) | 500 to 2000 µs | 1333 µs | ss_cold |
 | Refresh timer current over a period (timer alone) | ≤ 0.4 µA | 0.268 µA | ff_hot |
 | Model DNL yield, 10,000 samples, unit σ from the extracted array | ≥ 99.9% | 100% | tt |
-| Pad at code 255 before the first tck edge, 1.3 µs after tm | ≤ 0.5 LSB | 0.111 LSB | tt |
+| Pad at code 255 before the first tck edge, 1.3 µs after tm | ≤ 0.5 LSB | 0.115 LSB | tt |
 
 The array configuration (`signoff run signoff/pemwake_array.toml`) passed in the same run:
 Magic and KLayout DRC clean, netgen LVS matched, segment capacitance within the schematic's
@@ -126,27 +127,28 @@ device capacitance plus 0.3 pF at tt, ss_hot and ff_hot, and the layout fault ca
 configuration caught its three planted faults (two circuit faults and one logic fault).
 `doc/crossings.rst` records the crossing corners, run once outside CI.
 
-The mux stress row is open after three recorded attempts (`doc/design_notes.rst`): at ff_hot
-the supply is itself 1.98 V, and the mux's nodes go 50 to 140 mV past a rail. In this run the
-deck's operating point started at code 255, so its first clock edge dropped out from full
-scale with the mux off and pulled boosta 0.136 V below vss (2.116 V); with the operating point
-at code 0 the worst was 2.040 V (CI run of 907a8df). The three held-bias rows are open after
-four recorded attempts at a reference chain held through sleep and joined at wake-up, each of
-which left the chain's held gates 70 to 170 mV off; a scratch deck whose chain never stops
+The mux stress row is open after three recorded attempts (`doc/design_notes.rst`): at ff_hot the
+supply is itself 1.98 V, and the mux's nodes go 50 to 140 mV past a rail. In this run the worst
+was 2.042 V across the output of a plate inverter (xplatea_n) and vss, the inverter's own kick
+past vdd. The figure depends on the code at which the deck's operating point starts: where it
+started at code 255, the first clock edge dropped out from full scale with the mux off and
+pulled boosta 0.136 V below vss (2.116 V, CI run of 8f6a88a). The three held-bias rows are open
+after four recorded attempts at a reference chain held through sleep and joined at wake-up, each
+of which left the chain's held gates 70 to 170 mV off; a scratch deck whose chain never stops
 shows that the chain, without the 17 pF MOS capacitor on vbp, would re-acquire a 3% error to
 0.08 to 0.33 LSB in 200 ns. The wake-up budget (`doc/wake_budget.rst`) and its review
-(`doc/design_review.rst`) give the plan and its faults. A level detector and a slope detector now run
-the power-on load, and the 1 µs and 100 µs ramps are met. After a 10 ms ramp the locked startup
-row and the poweron_ramp row miss at ss_cold, because vbp is released while vdd still rises and
-the filter lags the chain by the supply sensitivity. The line row is open because the iref pin
-and the vbp diode's sink mirror both move with vdd. A loop on the sink mirror and a cascode on
-the pin met it in a scratch copy of the bias but took the saturation margin below 50 mV, so it
-was not kept (design notes). The netlist changed, and with it the
-fixed-seed mismatch draws, so the DNL, wakeup_mismatch and full-scale spread figures differ
-from the previous run with the same array. The full-scale spread came out at 0.94% against its
-1% limit in this draw. The saturation margin has little room at ss_cold (50.2 mV,
-the array's cascode at code 255). The bias generator, drivers, switches, load and mux are not
-drawn yet.
+(`doc/design_review.rst`) give the plan and its faults. A level detector and a slope detector
+now run the power-on load, and the 1 µs and 100 µs ramps are met. After a 10 ms ramp the locked
+startup row and the poweron_ramp row miss at ss_cold, because vbp is released while vdd still
+rises and the filter lags the chain by the supply sensitivity. The line row is open because the
+iref pin and the vbp diode's sink mirror both move with vdd. A loop on the sink mirror and a
+cascode on the pin met it in a scratch copy of the bias but took the saturation margin below
+50 mV, so it was not kept (design notes). The netlist changed, and with it the fixed-seed mismatch
+draws, so the DNL, INL, wakeup_mismatch and full-scale spread figures differ from the previous
+run with the same array. The full-scale spread came out at 0.64% in this draw and at 0.94% in
+the CI run of 8f6a88a, against its 1% limit. The saturation margin has little room at ss_cold
+(50.2 mV, the array's cascode at code 255). The bias generator, drivers, switches, load and mux
+are not drawn yet.
 
 ## Use
 
