@@ -240,9 +240,11 @@ clk and code
    after it. These are the input budgets of the logic's flow constraints (code may change from 0
    to 5 ns after a rising edge, 20% of the 25 ns period), which the routed logic meets at the
    slow and fast corners with a 5% derate (OpenROAD flow: setup slack 7.70 ns, hold slack 0.132
-   ns). The output starts to move on the falling edge of clk and settles to 0.5 LSB of a
-   full-scale step within 24.0 ns of it at worst (step bench, ss_hot, schematic with the
-   extracted array).
+   ns). The 0 ns hold is that of the routed logic. The synthesised netlist in the macro's SPICE
+   view has no hold buffers and fails with code changing at the rising edge of clk, so a
+   simulation of that view needs code held past the edge. The output starts to move on the
+   falling edge of clk and settles to 0.5 LSB of a full-scale step within 24.0 ns of it at worst
+   (step bench, ss_hot, schematic with the extracted array).
 
 pd
    The output is within 0.5 LSB of its value at full scale 200 ns after pd falls, after any
@@ -264,7 +266,8 @@ pd and the clocks
    falls, with no clock edge needed. pd is asynchronous to both clocks. A pd edge that comes
    within the gate's setup time of a rising clock edge may pass or hold back that edge, so pd
    should change while the clock is low or stopped where the edge matters. Clocks may run while
-   pd is high, at a cost given in the table (powerdown row).
+   pd is high, at a cost given in the table (powerdown row). The power-down figure is with code
+   static. Each change of code while pd is high draws current in the register's input gates.
 
 rst_n
    rst_n is asynchronous. While it is low the register holds code 0, and the output follows

@@ -75,7 +75,7 @@ timer rows run on their own blocks' schematics. "Worst" is the worst corner or s
 | End-point INL, 20 mismatch samples | ≤ 1.0 LSB | 0.57 LSB | tt | 0.14 LSB |
 | Mid-scale noise, 1 kHz to 1 GHz | ≤ 200 µV | 138.8 µV | tt, 125 C | 125.3 µV (27 C) |
 | Active power, 40 MHz, codes 0 and 255 | ≤ 2.0 mW | 1.53 mW | tt | |
-| Power-down current, clk at 40 MHz and tck at 2 MHz | ≤ 5 µA | 3.48 µA | ff_hot | |
+| Power-down current, clk at 40 MHz and tck at 2 MHz, code static | ≤ 5 µA | 3.48 µA | ff_hot | |
 | Full scale | 0.76 to 0.84 V | 0.802 V | tt | |
 | Transfer error, every thermometer carry | ≤ 0.5 LSB | 0.104 LSB | ss_hot | 0.029 LSB (tt) |
 | Test mode step error on the pad, tck at 2 MHz | ≤ 0.5 LSB | 0.149 LSB | ss_cold | 0.042 LSB (tt) |
