@@ -176,13 +176,6 @@ LATE_READ = 12e-6
 LATE_STOP = 2.4e-3
 LATE_FINAL = (2.38e-3, 2.4e-3)
 
-# whole macro, pd high through a 1 us ramp and released 200 us after it, past the power-on load, so
-# the first wake starts from the first sleep; the output's final value is read ten filter time
-# constants later
-FIRST_SLEEP_RELEASE = 201e-6
-FIRST_SLEEP_STOP = FIRST_SLEEP_RELEASE + 2.4e-3
-FIRST_SLEEP_FINAL = (FIRST_SLEEP_STOP - 20e-6, FIRST_SLEEP_STOP)
-
 # power-on of the bias alone: three supply ramps with pd low, each read 1 us after it ends, and a
 # 1 us ramp with pd high until 200 us after it, past the power-on load, read 200 ns after pd falls
 POWERON_RAMPS = {"ramp_1us": 1e-6, "ramp_100us": 100e-6, "ramp_10ms": 10e-3}
@@ -192,6 +185,12 @@ POWERON_PD_RELEASE = 201e-6
 POWERON_WAKE_READ = 200e-9
 POWERON_STOP = 12.5e-3
 POWERON_FINAL = (12.48e-3, 12.5e-3)
+
+# the whole macro through the pd-high case of the poweron bench, so the first wake starts from the
+# first sleep; the output's final value is read ten filter time constants later
+FIRST_SLEEP_RELEASE = POWERON_PD_RELEASE
+FIRST_SLEEP_STOP = FIRST_SLEEP_RELEASE + 2.4e-3
+FIRST_SLEEP_FINAL = (FIRST_SLEEP_STOP - 20e-6, FIRST_SLEEP_STOP)
 
 # test mode: tck at 2 MHz, the pad read 0.5 ns before each falling edge of tck
 TESTMODE_PERIOD = 500e-9
