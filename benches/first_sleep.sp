@@ -28,10 +28,10 @@ rgrid grid 0 1meg
 * the tail is quiet, so the step may grow to 5 us
 .tran 1u {tstop} 0 5u uic
 .control
-save v(out) v(pd) v(xdut.xcore.vbp) v(xdut.xcore.xwake.fresh) v(xdut.xcore.narrow) v(xdut.xcore.halt)
+save v(out) v(pd) v(xdut.xcore.xwake.fresh)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata first_sleep.dat v(out) v(pd) v(xdut.xcore.vbp) v(xdut.xcore.xwake.fresh) v(xdut.xcore.narrow) v(xdut.xcore.halt)
+wrdata first_sleep.dat v(out) v(pd) v(xdut.xcore.xwake.fresh)
 .endc
 .end

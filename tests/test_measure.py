@@ -276,9 +276,8 @@ def first_sleep_record(path, out, load_end=150e-6, step=0.1e-9):
                                      np.linspace(release + 3e-6, stimuli.FIRST_SLEEP_STOP, 50))))
     fresh = np.where((time > 1e-6) & (time < load_end), 1.8, 0.0)
     pd = np.where(time < release, 1.8, 0.0)
-    columns = [time, out(time), pd, np.full_like(time, 0.5), fresh, np.zeros_like(time), pd]
-    write(path / "first_sleep.dat", ["time", "v(out)", "v(pd)", "v(xdut.xcore.vbp)", "v(xdut.xcore.xwake.fresh)",
-                                     "v(xdut.xcore.narrow)", "v(xdut.xcore.halt)"], zip(*columns))
+    write(path / "first_sleep.dat", ["time", "v(out)", "v(pd)", "v(xdut.xcore.xwake.fresh)"],
+          zip(time, out(time), pd, fresh))
 
 
 def test_first_sleep_reads_the_wake_through_the_join(tmp_path, monkeypatch):
