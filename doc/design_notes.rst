@@ -427,20 +427,21 @@ First sleep entered through a closing bypass switch
    narrow bypass switch and, through stale, raised halt. At ss_hot halt crossed vdd/2 3.2 ns before
    the narrow gate did, so the vbpd pull-up that halt turns on reached the held vbp through the
    closing switch, and the bias entered its first sleep with vbp 0.2 mV high. The first wake read
-   0.507 LSB low 200 ns after pd fell, stayed about 0.5 LSB low until the join, and was within 0.5
-   LSB for good only 2050 ns after pd fell. tt, ss_cold and ff_hot read 104.7, 42.4 and 105.9 ns
-   (first_sleep bench, ``signoff sim`` at the four corners on the wake controller of 065c7f4,
-   schematic with the extracted array, chgtol 1e-16 and the breakpoint pulse below from 2 µs). No
-   whole-core bench had entered the first sleep from the end of the load: startup_late releases pd
-   inside the load, and the poweron bench runs the bias alone and reads only 200 ns after pd falls.
+   0.507 LSB low 200 ns after pd fell, stayed about 0.5 LSB low until the join, and was within
+   0.5 LSB for good only 2050 ns after pd fell. tt, ss_cold and ff_hot read 104.7, 42.4 and
+   105.9 ns (first_sleep bench, ``signoff sim`` at the four corners on the wake controller of
+   065c7f4, schematic with the extracted array, chgtol 1e-16 and the breakpoint pulse below from
+   2 µs). No whole-core bench had entered the first sleep from the end of the load: startup_late
+   releases pd inside the load, and the poweron bench runs the bias alone and reads only 200 ns
+   after pd falls.
 
    The narrow gate now follows run4 during the load as it does after every join (narrow = run4 and
    (fresh or join)), and the fresh latch clears only once an inverter on the narrow gate, which
    trips near 0.6 V, sees it down. halt now starts to rise 1.2 to 3.2 ns after the narrow gate is
    below 0.3 V. The first wake is within 0.5 LSB after 79.7 ns at tt, 40.6 ns at ss_cold, 48.1 ns
-   at ss_hot and 90.4 ns at ff_hot, 0.034 LSB off at ss_hot 200 ns after pd falls, and at most 0.18
-   LSB off at the join (same deck and settings). With the committed deck (chgtol 1e-15) the CI run
-   of 36f98fa reads 79.5, 40.5, 48.1 and 90.2 ns. The other benches that pass through the wake
+   at ss_hot and 90.4 ns at ff_hot, 0.034 LSB off at ss_hot 200 ns after pd falls, and at most
+   0.18 LSB off at the join (same deck and settings). With the committed deck (chgtol 1e-15) the CI
+   run of 36f98fa reads 79.5, 40.5, 48.1 and 90.2 ns. The other benches that pass through the wake
    controller's sequences read as before at the corner each was run at: wakeup at tt and ss_hot
    (82.3 and 111.8 ns, bypass step 0.061 and 0.071 LSB), startup_late at ss_hot (0.108 LSB, first
    wake 49.6 ns), poweron at tt, burst_hold at ss_hot and bias_hold at ff_hot (``signoff sim``).
@@ -450,17 +451,16 @@ Solver steps over the end of the power-on load
    power-on load at tt and ff_hot, even with chgtol 1e-16 or trtol 1, and with a maximum step of
    1 µs the release timers ran about 1 µs early (bias and wake controller with a lumped load,
    scratch decks at tt and ss_hot, the pulse grid below at the four corners, each against a 10 ns
-   maximum step). Steps of 200 ns or less
-   resolve it, and so does a default maximum step with a pulse source whose corners come every
-   400 ns, which keeps each step below 160 ns and lets the tail after it take 5 µs steps. With
-   the default chgtol of 10 fC one step still passed over the race on that grid; 1e-15 and
-   1e-16 agree within 0.01 LSB on the whole macro at tt and ss_hot (0.509 and 0.507 LSB at
-   200 ns on the old wake controller at ss_hot). The first_sleep deck therefore holds the step
-   with such a pulse from 40 µs to past the join, runs at chgtol 1e-15, and its measurement fails
-   a record whose step across the fall of the fresh latch is longer than 1 ns. A run takes 8 to
-   9 minutes with four running at once. The poweron bench's pd-high copy still runs with a 1 µs
-   maximum step, at which a scratch copy of it stepped 220 ns at once over the end of the load
-   at tt, so its poweron_wake figure does not resolve the race.
+   maximum step). Steps of 200 ns or less resolve it, and so does a default maximum step with a
+   pulse source whose corners come every 400 ns, which keeps each step below 160 ns and lets the
+   tail after it take 5 µs steps. With the default chgtol of 10 fC one step still passed over the
+   race on that grid; 1e-15 and 1e-16 agree within 0.01 LSB on the whole macro at tt and ss_hot
+   (0.509 and 0.507 LSB at 200 ns on the old wake controller at ss_hot). The first_sleep deck
+   therefore holds the step with such a pulse from 40 µs to past the join, runs at chgtol 1e-15,
+   and its measurement fails a record whose step across the fall of the fresh latch is longer than
+   1 ns. A run takes 8 to 9 minutes with four running at once. The poweron bench's pd-high copy
+   still runs with a 1 µs maximum step, at which a scratch copy of it stepped 220 ns at once over
+   the end of the load at tt, so its poweron_wake figure does not resolve the race.
 
 Slow supply ramps
    A supply ramp of 100 µs left out at zero well after the ramp (poweron bench, bias alone,
