@@ -956,6 +956,11 @@ Sign-off run time
    points, so the new wake controller does not slow the decks, and the rest of the rise was not
    traced further.
 
+   The CI run of ad010c6 (95 minutes, the same figures) ran six decks past 10 minutes, first_sleep
+   among them at 759 s at ss_cold. About half of its time points fall in the first 2 µs of the
+   ramp and in the first 200 ns after pd falls, where the tight chgtol steps finely (a run at
+   tt with chgtol 1e-16). That deck is not shortened yet.
+
 Residue left on vbp when the filter bypass opens
    With the first bias the start-up rows read 0.38 LSB at ss_cold against 0.5 LSB (startup and
    startup_late benches, ss_cold, schematic): the bypass switches left 155 µV on vbp as they
